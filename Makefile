@@ -1,0 +1,44 @@
+CELLS := bitcell replica_cell precharge write_driver sense_amp output_latch \
+         predecoder wordline_driver timing_control
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists schematics sequencer clean
+
+all: netlists sequencer
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@
+
+schematics:
+	$(PYTHON) xschem/mksch.py $(wildcard xschem/src/*.spice)
+
+clean:
+	rm -rf build
+
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p build/sequencer
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.json scripts/gates2spice.py
+	$(PYTHON) scripts/gates2spice.py $< sequencer $(KIT_SPICE) $@
+
+.PHONY: test march
+test: netlists
+	$(PYTHON) xschem/mksch.py --check $(wildcard xschem/src/*.spice)
+	$(PYTHON) -m pytest -q tests
+
+march: all
+	signoff sim signoff/korvel.toml march --corner tt

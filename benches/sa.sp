@@ -1,0 +1,130 @@
+Korvel sense amplifier: headroom, steering and common-mode rejection
+
+.param vcm = {vdd}
+.param bl1 = {vdd} blb1 = {vdd} bl2 = {vdd} blb2 = {vdd}
+
+vdd vdd 0 {vdd}
+
+* bitlines, each driven through about 10 kohm into 20 ff
+vbl bl_source 0 dc {vcm} pwl(0 {vdd} 0.5n {vdd} 0.6n {bl1} 7.5n {bl1} 7.6n {vdd} 8n {vdd} 8.1n {bl2})
+vblb blb_source 0 dc {vcm} pwl(0 {vdd} 0.5n {vdd} 0.6n {blb1} 7.5n {blb1} 7.6n {vdd} 8n {vdd} 8.1n {blb2})
+xrbl bl_source bl 0 rhigh w=0.5u l=3.7u
+xrblb blb_source blb 0 rhigh w=0.5u l=3.7u
+xcbl bl 0 cparasitic c=20f
+xcblb blb 0 cparasitic c=20f
+
+* sae and rst through kit buffers
+vsae sae_source 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 9.5n 0 9.6n {vdd} 14.5n {vdd} 14.6n 0)
+xsaebuf sae sae_source vdd 0 sg13g2_buf_2
+vrst rst_source 0 dc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
+xrstbuf rst rst_source vdd 0 sg13g2_buf_2
+
+xdut bl blb sae sa_q sa_qb vdd 0 sense_amp
+xlatch sa_q sa_qb sae rst dout ready vdd 0 output_latch
+
+* dout load: flip-flop d input and 10 ff of wire
+xflop flop_q flop_qn 0 dout vdd vdd 0 sg13g2_dfrbp_1
+xcdout dout 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save v(vdd) v(sa_q) v(sa_qb)
+
+* balance with sae high and both inputs at vdd, the least headroom of any read
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let i_ss = @n.xdut.xm5.nsg13_lv_nmos[ids]
+let i_pair = @n.xdut.xm1.nsg13_lv_nmos[ids]
+let gm_n = @n.xdut.xm1.nsg13_lv_nmos[gm]
+let kwl = gm_n^2 / (2 * i_pair)
+let split = 1.5 * sqrt(2 * i_ss / kwl)
+set split = "$&split"
+let i_ss_ua = 1e6 * i_ss
+let vov_pair_mv = 2e3 * i_pair / gm_n
+let gm_ratio = @n.xdut.xm4.nsg13_lv_pmos[gm] / gm_n
+let r_ss_kohm = 1e-3 / @n.xdut.xm5.nsg13_lv_nmos[gds]
+let vgs_p = $supply - v(sa_q)
+let vth_n_mv = 1e3 * @n.xdut.xm1.nsg13_lv_nmos[vth]
+let vgs_p_mv = 1e3 * vgs_p
+let headroom_mv = 1e3 * ($supply - vgs_p + @n.xdut.xm1.nsg13_lv_nmos[vth] - $supply)
+let loop_gain = @n.xdut.xm4.nsg13_lv_pmos[gm] / (@n.xdut.xm4.nsg13_lv_pmos[gds] + @n.xdut.xm1.nsg13_lv_nmos[gds])
+let split_mv = 1e3 * $split
+let input_high_v = $supply
+let input_low_v = $supply - $split
+let inputs_in_rails = (input_low_v gt 0) and (input_high_v le $supply)
+print i_ss_ua vov_pair_mv gm_ratio r_ss_kohm vth_n_mv vgs_p_mv headroom_mv loop_gain split_mv input_high_v input_low_v inputs_in_rails
+
+* steering: read with bl high, then with blb high
+let low = $supply - $split
+set low = "$&low"
+alterparam bl1 = $supply
+alterparam blb1 = $low
+alterparam bl2 = $low
+alterparam blb2 = $supply
+reset
+save v(sa_q) v(sa_qb) v(dout) v(ready) v(sae) @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm2.nsg13_lv_nmos[ids]
+tran 5p 15.5n
+let i1 = "@n.xdut.xm1.nsg13_lv_nmos[ids]"
+let i2 = "@n.xdut.xm2.nsg13_lv_nmos[ids]"
+let threshold = 0.9 * $supply
+let half = 0.5 * $supply
+meas tran sae_first when v(sae) = half rise=1
+meas tran t_first when v(sa_qb) = threshold fall=1
+meas tran i1_first find i1 at=$&t_first
+meas tran i2_first find i2 at=$&t_first
+meas tran t_second when v(sa_q) = threshold fall=1 td=9n
+meas tran i1_second find i1 at=$&t_second
+meas tran i2_second find i2 at=$&t_second
+let steer_pct = 100 * min(i1_first / (i1_first + i2_first), i2_second / (i1_second + i2_second))
+let window = t_first - sae_first
+set window = "$&window"
+
+* decisions, and ready only after dout
+meas tran dout_first find v(dout) at=7n
+meas tran dout_second find v(dout) at=14.5n
+let decision_errors = (dout_first lt half) + (dout_second gt half)
+meas tran dout_rise when v(dout) = half rise=1
+meas tran ready_first when v(ready) = half rise=1
+meas tran dout_fall when v(dout) = half fall=1 td=9n
+meas tran ready_second when v(ready) = half rise=1 td=9n
+let sae_to_dout_ns = 1e9 * (dout_rise - sae_first)
+let ready_margin_ps = 1e12 * min(ready_first - dout_rise, ready_second - dout_fall)
+print steer_pct decision_errors sae_to_dout_ns ready_margin_ps
+
+* common-mode rejection: the same small imbalance twice, the second time with both inputs stepped down
+set imbalance = 0.012
+set step = 0.05
+let a = $supply - $imbalance
+let b = $supply - $step
+let c = $supply - $imbalance - $step
+set a = "$&a"
+set b = "$&b"
+set c = "$&c"
+alterparam bl1 = $supply
+alterparam blb1 = $a
+alterparam bl2 = $b
+alterparam blb2 = $c
+reset
+save v(sa_q) v(sa_qb) v(sae) v(dout) v(xlatch.clear)
+tran 2p 15.5n
+let half = 0.5 * $supply
+let difference = v(sa_q) - v(sa_qb)
+meas tran sae_first when v(sae) = half rise=1
+meas tran sae_second when v(sae) = half rise=2
+let sense_first = sae_first + $window
+let sense_second = sae_second + $window
+meas tran diff_first find difference at=$&sense_first
+meas tran diff_second find difference at=$&sense_second
+let a_dm = diff_first / $imbalance
+let a_cm_dm = (diff_second - diff_first) / $step
+let cmrr_db = 20 * log10(abs(a_dm / a_cm_dm))
+
+* small-input read: the losing side of the restoring stage must stay low through the common dip
+meas tran high_side_min_v min v(sa_q) from=2n to=7n
+meas tran losing_side_max_v max v(xlatch.clear) from=2n to=7n
+meas tran dout_small find v(dout) at=14.5n
+let small_errors = dout_small lt half
+print cmrr_db small_errors
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of Korvel was reviewed before design work by readers who had only the specification and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. A second reading of the plan added C1 to C3. The table gives each fault, its severity, the fix that the design carries and the bench or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A sampled read SNM row with no corners runs at the typical corner alone, so a cell whose worst sample is 80 mV at fs and 70 C would pass.
+     - high
+     - The read SNM row names all five corners, so 30 samples run at each.
+     - ``snm`` bench, 150 points in the signoff report
+   * - R2
+     - With the tail switched hard on, the pair's overdrive is 0.45 to 0.7 V. Full steering then needs a split near 1 V, headroom fails and the load's mismatch through a gm ratio of about 4.5 puts the offset near 20 mV.
+     - high
+     - The tail is a long NMOS that sets I_SS near 15 uA, the pair runs near 0.1 V overdrive and the load has L of at least 0.3 um.
+     - ``sa`` bench (I_SS, pair overdrive, gm ratio, applied inputs), ``offset`` at tt and fs, ``read`` at slow
+   * - R3
+     - At the end of a write, precharge followed act's fall through one gate while the wordline fell 0.5 ns later, so the equalizer shorted the written bitline pair under an open row.
+     - high
+     - wl_en and wen fall first, and precharge restarts only once the far end of the replica wordline is seen low.
+     - ``march`` prints write_overlap_ps, held at zero at every corner (row write_overlap)
+   * - R4
+     - There was no reset. The sequencer and the output latches start unknown, and act may power up high with the clock low.
+     - high
+     - rst_n is asserted asynchronously and released synchronously. Reset holds precharge on, wordlines and sae low and dout at 0.
+     - ``powerup`` bench at slow and fast (rows powerup_*); the Icarus reset test is not built yet (pending)
+   * - R5
+     - 23 clocked flip-flops cost 0.73 pJ a cycle, and an open wordline and sae add more, for 2.2 to 3.2 pJ a read.
+     - high
+     - The din registers sit behind the kit's clock gate, the wordline ends at done and sae ends once every column has latched.
+     - ``energy`` prints the total and the sequencer's share
+   * - R6
+     - A 64-cycle march of about 3,000 PSP devices may take 20 to 110 CPU-minutes, past the default run limit.
+     - high
+     - A four-cycle march is timed at the slow corner first and the benches' minutes are set from it.
+     - CPU times below
+   * - R7
+     - Replica cells with a node tied to vss discharge without a pull-down in series, and a light replica wordline and bitline gave a split of 90 to 102 mV at slow.
+     - high
+     - Replica cells hold 0 through their own pull-down, the replica wordline and bitline carry a data row's and column's load, and the split target is 130 mV at slow.
+     - ``read`` prints split_mv at columns 0 and 15 and the far-end wordline times
+   * - R8
+     - At fs the NMOS threshold falls while the PMOS one rises, so a load that passes at slow can leave the pair in triode at fs.
+     - medium
+     - headroom_mv is held at every corner, the load is sized at fs and the offset row is repeated at fs.
+     - ``sa`` at every corner (row sa_headroom), ``offset`` at fs (row offset_fs)
+   * - R9
+     - The offset budget left the load unsized and omitted the W and L mismatch, which adds about 2 mV at minimum length.
+     - medium
+     - Load L of at least 0.3 um, sized from the simulated gm ratio, with a budget of 10.4 mV including W and L.
+     - ``offset`` at tt and fs, ``sa`` prints gm of pair and load
+   * - R10
+     - Both amplifier outputs first fall by about |VTP|, so the output that must stay high dips near 0.6 V at slow, where a set-reset latch fed directly would switch.
+     - medium
+     - The output latch reads the amplifier through a restoring stage with a low trip point.
+     - ``read`` reads one word twice with dout probed
+   * - R11
+     - The access table added stages that run in parallel, so a model summing the table would start 10% high.
+     - low
+     - The read path's stages are marked and sum to 3.0 ns, and the model sums only those.
+     - model bench, not built yet (pending)
+   * - R12
+     - pch_n needs two gates, not one.
+     - low
+     - Budgeted as two gates. C1 later removed done from pch_n.
+     - ``march`` with pch_n probed
+   * - C1
+     - By pch_n = act and not done, precharge restarts 0.15 ns after done, before sae and with the row still open, so the split is erased while the amplifier decides. In writes it fights the write drivers.
+     - high
+     - done no longer gates pch_n. In reads precharge restarts once every column has latched and the replica wordline is low, in writes once act, wen and the replica wordline are low.
+     - ``march`` (write_overlap_ps), ``read`` (split_mv)
+   * - C2
+     - After a decision the low amplifier output cannot fall below the pair's common source (about 0.4 V at 1.2 V, 0.52 V at 1.32 V), so an inverter tripping at 0.3 VDD never sets the latch.
+     - high
+     - The output latch starts with a rail-to-rail stage reset by sae (PMOS inputs on sa_q and sa_qb, cross-coupled NMOS load).
+     - ``sa`` bench loaded by the output latch at 1.08 V and 1.32 V, ``march``
+   * - C3
+     - A dummy amplifier on the replica bitline sees about 0.5 V and ends sae before a data amplifier with 3-sigma offset has latched.
+     - high
+     - No dummy amplifier. sae ends when all 16 output latches report ready, and that completion is held until act falls.
+     - ``march`` and ``read``; no whole-macro bench has mismatch yet

@@ -1,0 +1,256 @@
+Sense amplifier and output latch
+================================
+
+Each column of Korvel has one sense amplifier (``sense_amp``) and one output latch (``output_latch``). The sense amplifier is a source-coupled NMOS pair with its gates on ``bl`` and ``blb``, a long NMOS tail switched by ``sae`` and a cross-coupled PMOS load. While ``sae`` is low two PMOS devices hold both outputs at vdd. When ``sae`` rises the tail draws I_SS, the pair steers it towards the side with the higher bitline and the load regenerates the difference. The low output stops near the pair's common source (0.51 V at tt), so the output latch restores it to full swing before the set-reset latch and the ``dout`` buffer.
+
+Sense amplifier
+---------------
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - bl, blb
+     - input
+     - bitlines, at vdd when ``sae`` rises
+   * - sae
+     - input
+     - sense enable, high to sense, low to reset both outputs to vdd
+   * - sa_q, sa_qb
+     - output
+     - ``sa_qb`` (drain of the ``bl`` device) falls when bl > blb, ``sa_q`` falls when blb > bl
+   * - vdd, vss
+     - supply
+     -
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - W / L (um)
+     - role
+   * - XM1, XM2
+     - 4 / 0.15
+     - input pair, gate area 0.6 um2
+   * - XM5
+     - 0.33 / 3
+     - tail, sets I_SS
+   * - XM3, XM4
+     - 10 / 0.3
+     - cross-coupled load
+   * - XM6, XM7
+     - 0.3 / 0.13
+     - reset to vdd while ``sae`` is low
+
+The pair length is short on purpose. The kit's NMOS shows a strong reverse short-channel effect, so VTH,N at L = 0.15 um is about 100 mV higher than at 0.3 um, which buys headroom at the top of the input range. The load is wide so that it carries I_SS/2 close to its threshold.
+
+Input common-mode headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At balance each pair device carries I_SS/2 and its drain sits at VDD - \|VGS,P\|. The device stays saturated while its drain is no lower than its gate minus VTH,N, which gives the upper limit of the input common mode (Lect. 28: MOS Differential Amplifiers, Common-Mode)::
+
+    Vin,CM <= VDD - |VGS,P| + VTH,N
+
+The bitlines are at vdd when ``sae`` rises, so for a small split Vin,CM equals VDD and the condition becomes \|VGS,P\| <= VTH,N. The ``sa`` testbench evaluates it exactly there, with ``sae`` high and both inputs at VDD, taking VTH,N (with body effect) and \|VGS,P\| from the simulated operating point. The margin must hold at every corner. It is smallest at fs, where VTH,N falls while \|VTP\| rises.
+
+The headroom also sets whether the amplifier regenerates. With the pair in triode its output conductance exceeds the load's transconductance and the amplifier settles at a finite output instead of latching. The testbench therefore prints the loop gain at balance, gm,P / (gds,P + gds,N), which must exceed 1.
+
+A hand estimate at tt takes VTH,N = 0.45 V (L = 0.15 um, source near 0.7 V) and \|VTP\| = 0.38 V with about 20 mV of overdrive for the load, for a margin near 50 mV. The simulation gives VTH,N = 484 mV and \|VGS,P\| = 425 mV, a margin of 58 mV. The other corners are in the results table below.
+
+Full steering
+~~~~~~~~~~~~~
+
+With the square law, the current difference of the pair is (CMOS Differential Amplifiers, Current Difference Properties)::
+
+    I_D1 - I_D2 = 1/2 k'W/L dVin sqrt(4 I_SS / (k'W/L) - dVin^2)
+
+and the whole of I_SS flows in one device once the split reaches::
+
+    dVin,full = sqrt(2 I_SS / (k'W/L)) = sqrt(2) Vov
+
+For I_SS = 15 uA and Vov = 0.1 V this is 141 mV. The pair runs in moderate inversion, where the threshold-based overdrive (VGS - VTH) at tt is only 32 mV. The testbench therefore takes k'W/L = gm^2 / (2 I_D) from the simulated gm and I_D of a pair device at balance, which is the square law's own relation between the two, and prints the matching overdrive 2 I_D / gm as ``vov_pair_mv``. It computes dVin,full from its own I_SS and k'W/L, applies 1.5 times it with the higher input at VDD, and prints the share of the tail current in the higher-input device at the moment the falling output crosses 90% of VDD. The share must be at least 99% at every corner, with the correct decision.
+
+Offset budget
+~~~~~~~~~~~~~
+
+The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a current-factor sigma of 0.5% um and 0.33% um, each over the square root of the gate area, and a W and L sigma of 4 nm and 2 nm per device. A pair difference is sqrt(2) times one device's. The load's threshold mismatch is referred to the input by gm,P/gm,N (0.91 at tt), and current-factor, W and L mismatch by Vov/2 (50 mV).
+
+.. list-table:: Offset budget at tt, 1 sigma
+   :header-rows: 1
+
+   * - contribution
+     - hand (mV)
+   * - pair threshold, 0.6 um2
+     - 7.1
+   * - load threshold, 3.0 um2, times 0.91
+     - 1.6
+   * - pair and load current factor
+     - 0.5
+   * - pair L (1.9% in k'W/L)
+     - 1.0
+   * - load L (0.9% in k'W/L)
+     - 0.5
+   * - pair L through the threshold (1.06 mV/nm)
+     - 3.0
+   * - root sum of squares
+     - 8.0
+   * - simulated at tt, 50 samples, sigma (mean)
+     - 7.76 (-0.21)
+   * - simulated at fs, 50 samples, sigma (mean)
+     - 7.85 (-0.11)
+
+The last hand term comes from the reverse short-channel effect, which makes VTH,N fall by 1.06 mV for each nm of L near 0.15 um (simulated slope at tt). With the kit's L sigma of 2 nm it is the second largest contribution, and it is the price of the short pair.
+
+Common-mode rejection
+~~~~~~~~~~~~~~~~~~~~~
+
+Both bitlines droop together during a read by leakage, coupling and half the split. A gm mismatch turns the droop into a differential output (CMOS Differential Amplifiers, Common-Mode Response with asymmetric R_D)::
+
+    A_CM-DM = (gm1 - gm2) R / ((gm1 + gm2) R_SS + 1)
+
+With A_DM = gm R the ratio is (CMOS Differential Amplifiers, Common-Mode Rejection Ratio (CMRR) Definitions)::
+
+    CMRR = |A_DM / A_CM-DM| = gm ((gm1 + gm2) R_SS + 1) / (gm1 - gm2)
+
+The nominal circuit is symmetric, so the testbench creates the gm difference with an input imbalance of 12 mV, the offset limit. In the square law gm1 - gm2 = gm dVin / Vov, so the hand figure is Vov (2 gm R_SS + 1) / dVin. At tt (Vov = 0.1 V, gm = 0.15 mS, R_SS = 161 kohm from the tail's simulated gds) this gives 420, or 52 dB.
+
+The testbench reads the same 12 mV imbalance twice, the second time with both inputs 50 mV lower, and compares the differential output at the same delay after ``sae`` (the delay at which a fully steered output falls by 10%). It measures about 20 dB at tt. The hand figure is an upper bound because it uses the tail's static resistance. During the first few hundred picoseconds after ``sae`` the common source is still settling, and its capacitance rather than R_SS sets the impedance that the common-mode step sees, as the same section of the lecture notes points out for fast common-mode signals. How much of the gap this accounts for has not been quantified. At 20 dB a 50 mV droop acts as 5 mV of differential input for an input near the offset limit.
+
+Output latch
+------------
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - sa_q, sa_qb
+     - input
+     - sense amplifier outputs
+   * - sae
+     - input
+     - low resets the restoring stage and ``ready``
+   * - rst
+     - input
+     - high forces ``dout`` to 0
+   * - dout
+     - output
+     - 1 once the amplifier decides bl > blb, 0 once it decides blb > bl, held otherwise
+   * - ready
+     - output
+     - high once the latch holds the amplifier's decision, low while ``sae`` is low
+   * - vdd, vss
+     - supply
+     -
+
+The first stage restores the amplifier's outputs to full swing. Its inputs are PMOS devices on ``sa_qb`` and ``sa_q`` (driving ``set`` and ``clear``), loaded by a cross-coupled NMOS pair and pulled to vss by two NMOS reset devices while ``sae`` is low. An inverter with an NMOS threshold would not work here, because the low amplifier output stops near the common source (0.51 V at tt and 0.66 V at the fast corner, 1.32 V). The cross-coupled NMOS pair holds both ``set`` and ``clear`` low while both amplifier outputs dip together before the load conducts, so the latch does not switch on that dip. A NOR2 and a NOR3 form the set-reset latch, with ``rst`` on the NOR3 side so that it forces ``dout`` low. Two inverters buffer ``dout`` for a flip-flop's D input and 10 fF of wire.
+
+``ready`` is an AOI22 of (``set``, ``dout``) and (``clear``, inverted ``dout``) followed by an inverter. It takes ``dout`` from the output node itself, so it rises only after ``dout`` has reached the new value, and it falls as soon as ``sae`` resets ``set`` and ``clear``. When a read returns the value already held, ``ready`` rises as soon as ``set`` or ``clear`` does.
+
+Testbenches
+-----------
+
+Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) into 20 fF, drive ``sae`` and ``rst`` through ``sg13g2_buf_2`` from sources with 100 ps edges, and load ``dout`` with an ``sg13g2_dfrbp_1`` D input and 10 fF.
+
+``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. A third transient reads a 12 mV imbalance at two common-mode levels for ``cmrr_db`` and checks that ``dout`` is correct for that small input. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 14 steps (8 uV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
+
+.. list-table:: sa testbench figures
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - fs
+     - slow
+     - fast
+     - sf
+   * - i_ss_ua
+     - 15.5
+     - 11.1
+     - 11.3
+     - 18.3
+     - 12.4
+   * - vov_pair_mv
+     - 100.9
+     - 111.0
+     - 85.6
+     - 113.3
+     - 87.4
+   * - gm_ratio
+     - 0.91
+     - 1.00
+     - 0.91
+     - 0.89
+     - 0.90
+   * - vth_n_mv
+     - 484
+     - 432
+     - 528
+     - 426
+     - 506
+   * - vgs_p_mv
+     - 425
+     - 403
+     - 471
+     - 359
+     - 405
+   * - headroom_mv
+     - 58.3
+     - 29.1
+     - 56.5
+     - 66.9
+     - 101.6
+   * - loop_gain
+     - 4.06
+     - 1.56
+     - 5.05
+     - 3.54
+     - 6.73
+   * - split_mv (applied)
+     - 214
+     - 235
+     - 182
+     - 240
+     - 185
+   * - steer_pct
+     - 99.40
+     - 99.49
+     - 99.37
+     - 99.35
+     - 99.32
+   * - cmrr_db
+     - 20.5
+     - 21.9
+     - 16.3
+     - 26.2
+     - 18.1
+   * - sae_to_dout_ns
+     - 2.05
+     - 2.71
+     - 3.08
+     - 1.55
+     - 2.43
+   * - ready_margin_ps
+     - 109
+     - 138
+     - 193
+     - 73
+     - 149
+
+The applied inputs lie within the rails at every corner (``inputs_in_rails`` = 1), and every read, including the 12 mV one, decides correctly (``decision_errors`` = 0, ``small_errors`` = 0). ``dout`` reaches the rails at 1.08 V and 1.32 V. The figures were made by::
+
+    signoff sim signoff/korvel.toml sa --corner tt -j 2
+    signoff sim signoff/korvel.toml offset --corner tt --samples 50 -j 2
+
+and the same commands with ``--corner fs`` (both), ``slow``, ``fast`` and ``sf`` (``sa`` only).
+
+Limitations
+-----------
+
+The amplifier is slow. Both outputs must first fall by about \|VGS,P\| from vdd at I_SS/2 each, into roughly 40 fF per output that the wide load brings, so ``sae`` to ``dout`` takes 2.05 ns at tt and 3.1 ns at slow, against 0.6 ns in the access budget. The same time at I_SS sets the amplifier's read energy, which is above its share of the energy budget. A smaller load would be faster but loses headroom and loop gain at fs, where the loop gain is already 1.56.
+
+The common-mode rejection measured in the transient is about 30 dB below the static hand figure, and the gap is not yet accounted for.
+
+Standby leakage is above its share. An operating point at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low gives 17 nA per column, 2.1 nA in the sense amplifier and 15 nA in the output latch, most of it through the restoring stage's PMOS inputs into their reset devices. Sixteen columns then draw 0.27 uA, against 0.15 uA for the whole column periphery in the standby budget.

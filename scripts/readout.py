@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Access time, bitline split and wordline times of the read bench, from its wrdata table."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+
+class Garbled(Exception):
+    pass
+
+
+def load(path):
+    """The table as {name: array}, with 'time' first. Names lose their v( ) wrapper."""
+    lines = Path(path).read_text().split("\n")
+    names = [name[2:-1] if name.startswith("v(") else name for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise Garbled(f"{path}: the first line names no time column")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise Garbled(f"{path}: rows do not match the {len(names)} names of the header")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError as error:
+        raise Garbled(f"{path}: {error}") from None
+    if not numpy.all(numpy.diff(table[:, 0]) >= 0):
+        raise Garbled(f"{path}: time runs backwards")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in the given direction, linearly interpolated."""
+    above = wave > level
+    edges = numpy.flatnonzero(above[1:] != above[:-1])
+    found = []
+    for index in edges:
+        if above[index + 1] != rising:
+            continue
+        share = (level - wave[index]) / (wave[index + 1] - wave[index])
+        found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
+def splits(signals, columns, vdd):
+    """|bl - blb| of each column at every rising 50% crossing of sae, as (time, column, volts)."""
+    time = signals["time"]
+    found = []
+    for moment in crossings(time, signals["sae"], vdd / 2):
+        for column in columns:
+            bl = numpy.interp(moment, time, signals[f"{column}.bl"])
+            blb = numpy.interp(moment, time, signals[f"{column}.blb"])
+            found.append((moment, column, abs(bl - blb)))
+    return found
+
+
+def access_times(signals, outputs, vdd, window):
+    """For each rising clock edge, the time from it to the last output crossing 50% within window after it."""
+    time = signals["time"]
+    found = []
+    for edge in crossings(time, signals["clk"], vdd / 2):
+        last = [moment for name in outputs
+                for moment in crossings(time, signals[name], vdd / 2, True) + crossings(time, signals[name], vdd / 2, False)
+                if edge < moment < edge + window]
+        if last:
+            found.append((edge, max(last) - edge))
+    return found
+
+
+def first_rise_after(signals, name, edges, vdd, window):
+    time = signals["time"]
+    delays = []
+    for edge in edges:
+        rises = [moment for moment in crossings(time, signals[name], vdd / 2) if edge < moment < edge + window]
+        if rises:
+            delays.append(rises[0] - edge)
+    return delays
+
+
+def figures(signals, vdd):
+    def named(suffix):
+        found = [name for name in signals if name == suffix or name.endswith("." + suffix)]
+        if len(found) != 1:
+            raise Garbled(f"expected one signal ending in {suffix}, found {found or 'none'}")
+        return found[0]
+
+    plain = {key: signals[named(key)] for key in ("clk", "sae", "rwl")}
+    plain["time"] = signals["time"]
+    for column in ("xcolumn0", "xcolumn15"):
+        for side in ("bl", "blb"):
+            plain[f"{column}.{side}"] = signals[named(f"{column}.{side}")]
+    outputs = sorted(name for name in signals if name.startswith("dout"))
+    if not outputs:
+        raise Garbled("no dout signals")
+    plain.update({name: signals[name] for name in outputs})
+
+    split = splits(plain, ("xcolumn0", "xcolumn15"), vdd)
+    access = access_times(plain, outputs, vdd, 20e-9)
+    if not split or not access:
+        raise Garbled("no read: sae never rose or no dout moved after a clock edge")
+    reads = [edge for edge, _ in access]
+    wordlines = [name for name in signals if name.split(".")[-1].startswith("wl") and name.split(".")[-1][2:].isdigit()]
+    selected = [delay for name in wordlines for delay in first_rise_after(signals, name, reads, vdd, 20e-9)]
+    replica = first_rise_after(plain, "rwl", reads, vdd, 20e-9)
+    result = {
+        "access_ns": max(delay for _, delay in access) * 1e9,
+        "split_mv": min(volts for _, _, volts in split) * 1e3,
+        "reads": len(access),
+    }
+    if selected:
+        result["wl_far_ns"] = max(selected) * 1e9
+    if replica:
+        result["rwl_far_ns"] = max(replica) * 1e9
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    try:
+        signals = load(folder / "read.txt")
+        if vdd is None:
+            vdd = float(numpy.max(signals[next(name for name in signals if name.endswith("clk"))]))
+        values = figures(signals, vdd)
+    except (OSError, Garbled, KeyError, StopIteration) as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -50,12 +50,20 @@ xarray a_q0 a_q1 a_q2 a_q3 act we_q rst
 * every cell starts in a known state
 .include checkerboard_halves.spice
 
-.tran 2n 600n
+.control
+save v(vdd_array) i(vsequencer) i(varray) @n.xarray.xcolumn0.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn1.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn2.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn3.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn4.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn5.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn6.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn7.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn8.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn9.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn10.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn11.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn12.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn13.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn14.xsense.xm5.nsg13_lv_nmos[ids] @n.xarray.xcolumn15.xsense.xm5.nsg13_lv_nmos[ids]
+tran 2n 600n
 
 * four reads, 400 ns to 600 ns
-.meas tran charge_sequencer integ i(vsequencer) from=395n to=595n
-.meas tran charge_array integ i(varray) from=395n to=595n
-.meas tran sequencer_pj param='-charge_sequencer*vdd/4*1e12'
-.meas tran array_pj param='-charge_array*vdd/4*1e12'
-.meas tran read_pj param='sequencer_pj + array_pj'
+meas tran charge_sequencer integ i(vsequencer) from=395n to=595n
+meas tran charge_array integ i(varray) from=395n to=595n
+let tail = @n.xarray.xcolumn0.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn1.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn2.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn3.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn4.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn5.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn6.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn7.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn8.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn9.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn10.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn11.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn12.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn13.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn14.xsense.xm5.nsg13_lv_nmos[ids] + @n.xarray.xcolumn15.xsense.xm5.nsg13_lv_nmos[ids]
+meas tran charge_sense integ tail from=395n to=595n
+let supply = v(vdd_array)[0]
+let sequencer_pj = -charge_sequencer*supply/4*1e12
+let array_pj = -charge_array*supply/4*1e12
+let sense_pj = charge_sense*supply/4*1e12
+let read_pj = sequencer_pj + array_pj
+print read_pj sequencer_pj array_pj sense_pj
+.endc
 .end

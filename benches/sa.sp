@@ -2,8 +2,10 @@ Korvel sense amplifier: headroom, steering and common-mode rejection
 
 .param vcm = {vdd}
 .param bl1 = {vdd} blb1 = {vdd} bl2 = {vdd} blb2 = {vdd}
+.param sae_width = 5n
 
 vdd vdd 0 {vdd}
+vcell vdd_cell 0 {vdd}
 
 * bitlines, each driven through about 10 kohm into 20 ff
 vbl bl_source 0 dc {vcm} pwl(0 {vdd} 0.5n {vdd} 0.6n {bl1} 7.5n {bl1} 7.6n {vdd} 8n {vdd} 8.1n {bl2})
@@ -14,13 +16,14 @@ xcbl bl 0 cparasitic c=20f
 xcblb blb 0 cparasitic c=20f
 
 * sae and rst through kit buffers
-vsae sae_source 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 9.5n 0 9.6n {vdd} 14.5n {vdd} 14.6n 0)
+vsae sae_source 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} '2.1n+sae_width' {vdd} '2.2n+sae_width' 0 9.5n 0 9.6n {vdd} '9.6n+sae_width' {vdd} '9.7n+sae_width' 0)
 xsaebuf sae sae_source vdd 0 sg13g2_buf_2
 vrst rst_source 0 dc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
 xrstbuf rst rst_source vdd 0 sg13g2_buf_2
 
-xdut bl blb sae sa_q sa_qb vdd 0 sense_amp
-xlatch sa_q sa_qb sae rst dout ready vdd 0 output_latch
+* sense amplifier and latch on their own supply for the read energy
+xdut bl blb sae sa_q sa_qb vdd_cell 0 sense_amp
+xlatch sa_q sa_qb sae rst dout ready vdd_cell 0 output_latch
 
 * dout load: flip-flop d input and 10 ff of wire
 xflop flop_q flop_qn 0 dout vdd vdd 0 sg13g2_dfrbp_1
@@ -63,7 +66,7 @@ alterparam blb1 = $low
 alterparam bl2 = $low
 alterparam blb2 = $supply
 reset
-save v(sa_q) v(sa_qb) v(dout) v(ready) v(sae) @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm2.nsg13_lv_nmos[ids]
+save v(sa_q) v(sa_qb) v(dout) v(ready) v(sae) v(xlatch.state) v(xlatch.state_n) @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm2.nsg13_lv_nmos[ids]
 tran 5p 15.5n
 let i1 = "@n.xdut.xm1.nsg13_lv_nmos[ids]"
 let i2 = "@n.xdut.xm2.nsg13_lv_nmos[ids]"
@@ -80,17 +83,18 @@ let steer_pct = 100 * min(i1_first / (i1_first + i2_first), i2_second / (i1_seco
 let window = t_first - sae_first
 set window = "$&window"
 
-* decisions, and ready only after dout
-meas tran dout_first find v(dout) at=7n
-meas tran dout_second find v(dout) at=14.5n
+* decisions, held after sae falls, and ready only once the latch state has switched
+meas tran dout_first find v(dout) at=9.5n
+meas tran dout_second find v(dout) at=15.5n
 let decision_errors = (dout_first lt half) + (dout_second gt half)
 meas tran dout_rise when v(dout) = half rise=1
+meas tran state_rise when v(xlatch.state) = half rise=1
 meas tran ready_first when v(ready) = half rise=1
-meas tran dout_fall when v(dout) = half fall=1 td=9n
+meas tran state_fall when v(xlatch.state_n) = half rise=1 td=9n
 meas tran ready_second when v(ready) = half rise=1 td=9n
-let sae_to_dout_ns = 1e9 * (dout_rise - sae_first)
-let ready_margin_ps = 1e12 * min(ready_first - dout_rise, ready_second - dout_fall)
-print steer_pct decision_errors sae_to_dout_ns ready_margin_ps
+let split_sae_to_dout_ns = 1e9 * (dout_rise - sae_first)
+let ready_margin_ps = 1e12 * min(ready_first - state_rise, ready_second - state_fall)
+print steer_pct decision_errors split_sae_to_dout_ns ready_margin_ps
 
 * common-mode rejection: the same small imbalance twice, the second time with both inputs stepped down
 set imbalance = 0.012
@@ -126,5 +130,57 @@ meas tran losing_side_max_v max v(xlatch.clear) from=2n to=7n
 meas tran dout_small find v(dout) at=14.5n
 let small_errors = dout_small lt half
 print cmrr_db small_errors
+
+* full-swing reads as in the macro, bl at vdd and blb near 0.1 v, then the reverse
+set bottom = 0.1
+alterparam bl1 = $supply
+alterparam blb1 = $bottom
+alterparam bl2 = $bottom
+alterparam blb2 = $supply
+alterparam sae_width = 3n
+reset
+save v(sae) v(dout) v(ready) v(xlatch.state) v(xlatch.state_n)
+tran 5p 14n
+let half = 0.5 * $supply
+meas tran sae_first when v(sae) = half rise=1
+meas tran sae_second when v(sae) = half rise=2
+meas tran ready_first when v(ready) = half rise=1
+meas tran ready_second when v(ready) = half rise=2
+meas tran dout_rise when v(dout) = half rise=1
+meas tran dout_fall when v(dout) = half fall=1
+meas tran state_rise when v(xlatch.state) = half rise=1
+meas tran state_fall when v(xlatch.state_n) = half rise=1 td=9n
+let ready_rise_ns = 1e9 * (ready_first - sae_first)
+let ready_fall_ns = 1e9 * (ready_second - sae_second)
+let dout_rise_ns = 1e9 * (dout_rise - sae_first)
+let dout_fall_ns = 1e9 * (dout_fall - sae_second)
+let sae_to_ready_ns = ready_rise_ns
+if ready_fall_ns gt ready_rise_ns
+  let sae_to_ready_ns = ready_fall_ns
+end
+let sae_to_dout_ns = dout_rise_ns
+if dout_fall_ns gt dout_rise_ns
+  let sae_to_dout_ns = dout_fall_ns
+end
+let full_ready_margin_ps = 1e12 * min(ready_first - state_rise, ready_second - state_fall)
+meas tran full_dout_first find v(dout) at=9.5n
+meas tran full_dout_second find v(dout) at=14n
+let full_errors = (full_dout_first lt half) + (full_dout_second gt half)
+print sae_to_ready_ns sae_to_dout_ns ready_rise_ns ready_fall_ns dout_rise_ns dout_fall_ns full_ready_margin_ps full_errors
+
+* read energy of the amplifier and latch, sae held 0.5 ns past the slower ready as the timing control would
+let width = 1e-9 * sae_to_ready_ns + 0.5e-9
+set width = "$&width"
+alterparam sae_width = $width
+reset
+save i(vcell)
+tran 5p 16n
+let stop = 9.7e-9 + $width + 1.5e-9
+let idle_start = 9.6e-9 - 1e-9
+meas tran charge integ i(vcell) from=9.5e-9 to=$&stop
+meas tran idle_charge integ i(vcell) from=$&idle_start to=9.5e-9
+let decision_fj = -1e15 * $supply * (charge - idle_charge * (stop - 9.5e-9) / 0.9e-9)
+let sae_width_ns = 1e9 * $width
+print sae_width_ns decision_fj
 .endc
 .end

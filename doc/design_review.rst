@@ -87,3 +87,38 @@ The plan of Korvel was reviewed before design work by readers who had only the s
      - high
      - No dummy amplifier. sae ends when all 16 output latches report ready, and that completion is held until act falls.
      - ``march`` and ``read``; no whole-macro bench has mismatch yet
+
+Review of the design as built
+-----------------------------
+
+The design as built (the Korvel design document) changes the plan in its cycle, timing control, replica column, output latch and completion. It was read again against the specification and the plan by a reviewer who had no part in it and ran no simulation. Its cases are below. D1 and D3 came from a first wording of the design document that left out parts of the circuit, and the circuit already had the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - If wl_en took only the delayed act, the row would reopen for the predecoder delay after act falls, once done has cleared, and precharge would fight it.
+     - high
+     - Already in the circuit: wl_en also takes the undelayed act (``go``), so it falls with act. The document now says so.
+     - ``read`` bench at tt and slow: one rise of the selected and replica wordlines per access (probed)
+   * - D2
+     - With a full bitline swing the read energy recomputes to about 1.95 pJ against 2 pJ, with no margin.
+     - medium
+     - The energy bench measured 3.33 pJ at tt, so the row is unmet. The sense path is being made faster so that sae ends sooner, and a weaker access device would lower the bitline charge.
+     - ``energy`` bench (row read_energy, pending)
+   * - D3
+     - If the sequencer's act toggles and address registers had no reset, act would stay unknown in Icarus and power up anywhere in ngspice.
+     - medium
+     - Already in the RTL: every register is reset asynchronously by the synchronised reset. The document now says so.
+     - ``powerup`` bench at slow and fast; the Icarus reset test is pending
+   * - D4
+     - The Schmitt detector's lower trip point at ff may lie above the access threshold, so precharge could restart under a row that is still partly open.
+     - medium
+     - None needed if the overlap stays zero.
+     - ``march`` prints write_overlap_ps at every corner (row write_overlap)

@@ -32,19 +32,19 @@ Sense amplifier
      - W / L (um)
      - role
    * - XM1, XM2
-     - 4 / 0.15
+     - 4.6 / 0.13
      - input pair, gate area 0.6 um2
    * - XM5
-     - 0.33 / 3
+     - 0.15 / 1.3
      - tail, sets I_SS
    * - XM3, XM4
-     - 10 / 0.3
+     - 7 / 0.3, two fingers
      - cross-coupled load
    * - XM6, XM7
      - 0.3 / 0.13
      - reset to vdd while ``sae`` is low
 
-The pair length is short on purpose. The kit's NMOS shows a strong reverse short-channel effect, so VTH,N at L = 0.15 um is about 100 mV higher than at 0.3 um, which buys headroom at the top of the input range. The load is wide so that it carries I_SS/2 close to its threshold.
+The pair length is the minimum on purpose. The kit's NMOS shows a strong reverse short-channel effect, so VTH,N at L = 0.15 um is about 100 mV higher than at 0.3 um, and at 0.13 um another 20 mV higher at fs, which buys headroom at the top of the input range. The load is the narrowest at L = 0.3 um that keeps the headroom at fs, because its gate and drain make up most of the capacitance on ``sa_q`` and ``sa_qb``. It is drawn in two fingers to halve the drain area. The tail keeps I_SS near 15 uA with a small gate area (0.2 um2). A larger tail couples enough channel charge into the common source on the rising ``sae`` to lift it above vdd, and the tail then needs about 0.3 ns to discharge it before either output moves.
 
 Input common-mode headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -57,7 +57,7 @@ The bitlines are at vdd when ``sae`` rises, so for a small split Vin,CM equals V
 
 The headroom also sets whether the amplifier regenerates. With the pair in triode its output conductance exceeds the load's transconductance and the amplifier settles at a finite output instead of latching. The testbench therefore prints the loop gain at balance, gm,P / (gds,P + gds,N), which must exceed 1.
 
-A hand estimate at tt takes VTH,N = 0.45 V (L = 0.15 um, source near 0.7 V) and \|VTP\| = 0.38 V with about 20 mV of overdrive for the load, for a margin near 50 mV. The simulation gives VTH,N = 484 mV and \|VGS,P\| = 425 mV, a margin of 58 mV. The other corners are in the results table below.
+A hand estimate at tt takes VTH,N = 0.45 V (L = 0.15 um, source near 0.7 V) and \|VTP\| = 0.38 V with about 20 mV of overdrive for the load, for a margin near 50 mV. The simulation gives VTH,N = 500 mV and \|VGS,P\| = 441 mV, a margin of 59 mV. The other corners are in the results table below.
 
 Full steering
 ~~~~~~~~~~~~~
@@ -75,7 +75,7 @@ For I_SS = 15 uA and Vov = 0.1 V this is 141 mV. The pair runs in moderate inver
 Offset budget
 ~~~~~~~~~~~~~
 
-The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a current-factor sigma of 0.5% um and 0.33% um, each over the square root of the gate area, and a W and L sigma of 4 nm and 2 nm per device. A pair difference is sqrt(2) times one device's. The load's threshold mismatch is referred to the input by gm,P/gm,N (0.91 at tt), and current-factor, W and L mismatch by Vov/2 (50 mV).
+The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a current-factor sigma of 0.5% um and 0.33% um, each over the square root of the gate area, and a W and L sigma of 4 nm and 2 nm per device. A pair difference is sqrt(2) times one device's. The load's threshold mismatch is referred to the input by gm,P/gm,N (0.81 at tt), and current-factor, W and L mismatch by Vov/2 (50 mV).
 
 .. list-table:: Offset budget at tt, 1 sigma
    :header-rows: 1
@@ -84,8 +84,8 @@ The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a curr
      - hand (mV)
    * - pair threshold, 0.6 um2
      - 7.1
-   * - load threshold, 3.0 um2, times 0.91
-     - 1.6
+   * - load threshold, 2.1 um2, times 0.81
+     - 1.7
    * - pair and load current factor
      - 0.5
    * - pair L (1.9% in k'W/L)
@@ -96,12 +96,12 @@ The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a curr
      - 3.0
    * - root sum of squares
      - 8.0
-   * - simulated at tt, 50 samples, sigma (mean)
-     - 7.76 (-0.21)
-   * - simulated at fs, 50 samples, sigma (mean)
-     - 7.85 (-0.11)
+   * - simulated at tt, 50 samples, sigma
+     - 7.72
+   * - simulated at fs, 50 samples, sigma
+     - 8.27
 
-The last hand term comes from the reverse short-channel effect, which makes VTH,N fall by 1.06 mV for each nm of L near 0.15 um (simulated slope at tt). With the kit's L sigma of 2 nm it is the second largest contribution, and it is the price of the short pair.
+The last hand term comes from the reverse short-channel effect, which makes VTH,N fall by 1.06 mV for each nm of L near 0.15 um (simulated slope at tt). The slope at the present 0.13 um was not simulated, and the hand figures keep the 0.15 um value. With the kit's L sigma of 2 nm it is the second largest contribution, and it is the price of the short pair.
 
 Common-mode rejection
 ~~~~~~~~~~~~~~~~~~~~~
@@ -114,9 +114,9 @@ With A_DM = gm R the ratio is (CMOS Differential Amplifiers, Common-Mode Rejecti
 
     CMRR = |A_DM / A_CM-DM| = gm ((gm1 + gm2) R_SS + 1) / (gm1 - gm2)
 
-The nominal circuit is symmetric, so the testbench creates the gm difference with an input imbalance of 12 mV, the offset limit. In the square law gm1 - gm2 = gm dVin / Vov, so the hand figure is Vov (2 gm R_SS + 1) / dVin. At tt (Vov = 0.1 V, gm = 0.15 mS, R_SS = 161 kohm from the tail's simulated gds) this gives 420, or 52 dB.
+The nominal circuit is symmetric, so the testbench creates the gm difference with an input imbalance of 12 mV, the offset limit. In the square law gm1 - gm2 = gm dVin / Vov, so the hand figure is Vov (2 gm R_SS + 1) / dVin. At tt (Vov = 0.1 V, gm = 0.15 mS, R_SS = 192 kohm from the tail's simulated gds) this gives 490, or 54 dB.
 
-The testbench reads the same 12 mV imbalance twice, the second time with both inputs 50 mV lower, and compares the differential output at the same delay after ``sae`` (the delay at which a fully steered output falls by 10%). It measures about 20 dB at tt. The hand figure is an upper bound because it uses the tail's static resistance. During the first few hundred picoseconds after ``sae`` the common source is still settling, and its capacitance rather than R_SS sets the impedance that the common-mode step sees, as the same section of the lecture notes points out for fast common-mode signals. How much of the gap this accounts for has not been quantified. At 20 dB a 50 mV droop acts as 5 mV of differential input for an input near the offset limit.
+The testbench reads the same 12 mV imbalance twice, the second time with both inputs 50 mV lower, and compares the differential output at the same delay after ``sae`` (the delay at which a fully steered output falls by 10%). It measures about 17 dB at tt. The hand figure is an upper bound because it uses the tail's static resistance. During the first few hundred picoseconds after ``sae`` the common source is still settling, and its capacitance rather than R_SS sets the impedance that the common-mode step sees, as the same section of the lecture notes points out for fast common-mode signals. How much of the gap this accounts for has not been quantified. At 20 dB a 50 mV droop acts as 5 mV of differential input for an input near the offset limit.
 
 Output latch
 ------------
@@ -146,16 +146,16 @@ Output latch
      - supply
      -
 
-The first stage restores the amplifier's outputs to full swing. Its inputs are PMOS devices on ``sa_qb`` and ``sa_q`` (driving ``set`` and ``clear``), loaded by a cross-coupled NMOS pair and pulled to vss by two NMOS reset devices while ``sae`` is low. An inverter with an NMOS threshold would not work here, because the low amplifier output stops near the common source (0.51 V at tt and 0.66 V at the fast corner, 1.32 V). The cross-coupled NMOS pair holds both ``set`` and ``clear`` low while both amplifier outputs dip together before the load conducts, so the latch does not switch on that dip. A NOR2 and a NOR3 form the set-reset latch, with ``rst`` on the NOR3 side so that it forces ``dout`` low. Two inverters buffer ``dout`` for a flip-flop's D input and 10 fF of wire.
+The first stage restores the amplifier's outputs to full swing. Its inputs are 3 um PMOS devices on ``sa_qb`` and ``sa_q`` (driving ``set`` and ``clear``), wide so that they trip early in the fall of the amplifier output. Their common source is switched by a PMOS on ``sae_n``, which is off while ``sae`` is low, so that in standby the inputs leak through a stack of two off devices. The stage is loaded by a cross-coupled NMOS pair and pulled to vss by two NMOS reset devices while ``sae`` is low. An inverter with an NMOS threshold would not work here, because the low amplifier output stops near the common source (0.51 V at tt and 0.66 V at the fast corner, 1.32 V). The cross-coupled NMOS pair holds both ``set`` and ``clear`` low while both amplifier outputs dip together before the load conducts, so the latch does not switch on that dip. A NOR2 and a NOR3 form the set-reset latch, with ``rst`` on the NOR3 side so that it forces ``dout`` low. Two inverters buffer ``dout`` for a flip-flop's D input and 10 fF of wire.
 
-``ready`` is an AOI22 of (``set``, ``dout``) and (``clear``, inverted ``dout``) followed by an inverter. It takes ``dout`` from the output node itself, so it rises only after ``dout`` has reached the new value, and it falls as soon as ``sae`` resets ``set`` and ``clear``. When a read returns the value already held, ``ready`` rises as soon as ``set`` or ``clear`` does.
+``ready`` is an AOI22 of (``set``, ``state``) and (``clear``, ``state_n``) followed by an inverter, where ``state`` drives the ``dout`` buffer and ``state_n`` is its complement in the latch. ``state`` is the output of the NOR3, the last gate to switch when ``set`` rises, and ``state_n`` the last when ``clear`` rises, so ``ready`` rises only once both latch nodes hold the new value and the latch keeps it after ``sae`` falls. ``ready`` does not wait for the ``dout`` buffer, so it can lead ``dout`` by up to two inverter delays. It falls as soon as ``sae`` resets ``set`` and ``clear``. When a read returns the value already held, ``ready`` rises as soon as ``set`` or ``clear`` does.
 
 Testbenches
 -----------
 
 Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) into 20 fF, drive ``sae`` and ``rst`` through ``sg13g2_buf_2`` from sources with 100 ps edges, and load ``dout`` with an ``sg13g2_dfrbp_1`` D input and 10 fF.
 
-``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. A third transient reads a 12 mV imbalance at two common-mode levels for ``cmrr_db`` and checks that ``dout`` is correct for that small input. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 14 steps (8 uV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
+``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. Each decision is checked on ``dout`` after ``sae`` has fallen, so the latch must hold it, and ``ready_margin_ps`` is the time from the latch node switching (``state`` or ``state_n``) to ``ready`` rising, worst of both reads. A third transient reads a 12 mV imbalance at two common-mode levels for ``cmrr_db`` and checks that ``dout`` is correct for that small input. A fourth reads a full-swing input as in the macro (bl at VDD and blb settling to 0.1 V, then the reverse) with ``sae`` high for 3 ns, and prints the worse of the two directions as ``sae_to_ready_ns`` and ``sae_to_dout_ns``. The last run repeats it with ``sae`` held 0.5 ns past that ``ready``, as the timing control would hold it, and prints ``decision_fj``, the energy drawn from vdd by the amplifier and latch (the ``dout`` load included) over the second read, less the standby current. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 14 steps (8 uV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
 
 .. list-table:: sa testbench figures
    :header-rows: 1
@@ -167,79 +167,97 @@ Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) in
      - fast
      - sf
    * - i_ss_ua
-     - 15.5
-     - 11.1
+     - 14.8
      - 11.3
-     - 18.3
-     - 12.4
+     - 9.9
+     - 18.6
+     - 11.3
    * - vov_pair_mv
-     - 100.9
-     - 111.0
-     - 85.6
-     - 113.3
-     - 87.4
+     - 97.5
+     - 109.6
+     - 80.6
+     - 110.8
+     - 83.6
    * - gm_ratio
-     - 0.91
-     - 1.00
-     - 0.91
-     - 0.89
+     - 0.81
      - 0.90
+     - 0.81
+     - 0.78
+     - 0.80
    * - vth_n_mv
-     - 484
-     - 432
-     - 528
-     - 426
-     - 506
+     - 500
+     - 451
+     - 542
+     - 444
+     - 521
    * - vgs_p_mv
-     - 425
-     - 403
-     - 471
-     - 359
-     - 405
+     - 441
+     - 423
+     - 480
+     - 381
+     - 416
    * - headroom_mv
-     - 58.3
-     - 29.1
-     - 56.5
-     - 66.9
-     - 101.6
+     - 59.0
+     - 28.6
+     - 61.3
+     - 63.3
+     - 105.5
    * - loop_gain
-     - 4.06
-     - 1.56
-     - 5.05
-     - 3.54
-     - 6.73
+     - 3.26
+     - 1.18
+     - 4.43
+     - 2.70
+     - 5.84
    * - split_mv (applied)
-     - 214
+     - 207
+     - 233
+     - 171
      - 235
-     - 182
-     - 240
-     - 185
+     - 177
    * - steer_pct
-     - 99.40
-     - 99.49
-     - 99.37
-     - 99.35
-     - 99.32
+     - 99.24
+     - 99.41
+     - 99.14
+     - 99.21
+     - 99.13
    * - cmrr_db
-     - 20.5
-     - 21.9
-     - 16.3
-     - 26.2
-     - 18.1
-   * - sae_to_dout_ns
-     - 2.05
-     - 2.71
-     - 3.08
-     - 1.55
-     - 2.43
+     - 17.0
+     - 19.1
+     - 12.6
+     - 24.2
+     - 14.2
+   * - split_sae_to_dout_ns
+     - 1.66
+     - 2.06
+     - 2.72
+     - 1.15
+     - 2.08
    * - ready_margin_ps
-     - 109
-     - 138
-     - 193
-     - 73
-     - 149
+     - 100
+     - 126
+     - 176
+     - 66
+     - 136
+   * - sae_to_ready_ns (full swing)
+     - 1.58
+     - 1.99
+     - 2.50
+     - 1.15
+     - 1.92
+   * - sae_to_dout_ns (full swing)
+     - 1.52
+     - 1.94
+     - 2.48
+     - 1.11
+     - 1.89
+   * - decision_fj
+     - 81
+     - 65
+     - 65
+     - 100
+     - 65
 
-The applied inputs lie within the rails at every corner (``inputs_in_rails`` = 1), and every read, including the 12 mV one, decides correctly (``decision_errors`` = 0, ``small_errors`` = 0). ``dout`` reaches the rails at 1.08 V and 1.32 V. The figures were made by::
+The applied inputs lie within the rails at every corner (``inputs_in_rails`` = 1), and every read, including the 12 mV one and the full-swing ones, decides correctly and holds the decision after ``sae`` falls (``decision_errors``, ``small_errors`` and ``full_errors`` all 0). ``dout`` reaches the rails at 1.08 V and 1.32 V. The figures were made by::
 
     signoff sim signoff/korvel.toml sa --corner tt -j 2
     signoff sim signoff/korvel.toml offset --corner tt --samples 50 -j 2
@@ -249,8 +267,10 @@ and the same commands with ``--corner fs`` (both), ``slow``, ``fast`` and ``sf``
 Limitations
 -----------
 
-The amplifier is slow. Both outputs must first fall by about \|VGS,P\| from vdd at I_SS/2 each, into roughly 40 fF per output that the wide load brings, so ``sae`` to ``dout`` takes 2.05 ns at tt and 3.1 ns at slow, against 0.6 ns in the access budget. The same time at I_SS sets the amplifier's read energy, which is above its share of the energy budget. A smaller load would be faster but loses headroom and loop gain at fs, where the loop gain is already 1.56.
+The amplifier is still slower than the access budget allows (0.6 ns for ``sae`` to ``dout``). With a full-swing input, ``sae`` to ``ready`` is 1.58 ns at tt and 2.50 ns at slow, down from 2.09 ns and 3.08 ns with the previous sizing (tail 0.33/3 um, load 10/0.3 um, restoring inputs 1.2/0.13 um, ``ready`` taken from ``dout``) in the same testbench. The falling output carries I_SS alone, and the restoring stage trips only after that output has dropped by about \|VTP\|, where the pair is close to triode and the load's gate capacitance has been added. A narrower load would help further but loses headroom and loop gain at fs, where the loop gain is now 1.18.
 
-The common-mode rejection measured in the transient is about 30 dB below the static hand figure, and the gap is not yet accounted for.
+The energy of one decision, amplifier and latch with the ``dout`` load, is 81 fJ at tt with ``sae`` held 0.5 ns past ``ready``, against 94 fJ with the previous sizing under the same conditions. Most of it is the tail current while ``sae`` is high, so the saving in the macro depends on how quickly the timing control drops ``sae`` after the last ``ready``.
 
-Standby leakage is above its share. An operating point at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low gives 17 nA per column, 2.1 nA in the sense amplifier and 15 nA in the output latch, most of it through the restoring stage's PMOS inputs into their reset devices. Sixteen columns then draw 0.27 uA, against 0.15 uA for the whole column periphery in the standby budget.
+The common-mode rejection measured in the transient is about 37 dB below the static hand figure, and the gap is not yet accounted for.
+
+Standby leakage is above its share. A transient at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low and both inputs at vdd gives 14.4 nA per column for the amplifier and latch, against 17.7 nA with the previous sizing. The stack on the restoring inputs removes their leakage almost completely (0.7 nA left), and most of the rest is spread over the static gates of the latch. Lengthening those gates to 0.2 um saved less than 1 nA per column and cost about 0.2 ns, so it was not done. Sixteen columns draw 0.23 uA, against 0.15 uA for the whole column periphery in the standby budget.

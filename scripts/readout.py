@@ -68,6 +68,23 @@ def access_times(signals, outputs, vdd, window):
     return found
 
 
+def excursions(signals, outputs, vdd, window):
+    """For reads that toggle no output (sae rises, no dout crosses 50%), the largest move of any dout from its level at the edge."""
+    time = signals["time"]
+    reads = crossings(time, signals["sae"], vdd / 2)
+    found = []
+    for edge in crossings(time, signals["clk"], vdd / 2):
+        if not any(edge < moment < edge + window for moment in reads):
+            continue
+        inside = (time > edge) & (time < edge + window)
+        moved = [numpy.max(numpy.abs(signals[name][inside] - numpy.interp(edge, time, signals[name]))) for name in outputs]
+        flips = [moment for name in outputs for rising in (True, False)
+                 for moment in crossings(time, signals[name], vdd / 2, rising) if edge < moment < edge + window]
+        if not flips:
+            found.append(max(moved))
+    return found
+
+
 def first_rise_after(signals, name, edges, vdd, window):
     time = signals["time"]
     delays = []
@@ -103,11 +120,14 @@ def figures(signals, vdd):
     wordlines = [name for name in signals if name.split(".")[-1].startswith("wl") and name.split(".")[-1][2:].isdigit()]
     selected = [delay for name in wordlines for delay in first_rise_after(signals, name, reads, vdd, 20e-9)]
     replica = first_rise_after(plain, "rwl", reads, vdd, 20e-9)
+    still = excursions(plain, outputs, vdd, 20e-9)
     result = {
         "access_ns": max(delay for _, delay in access) * 1e9,
         "split_mv": min(volts for _, _, volts in split) * 1e3,
         "reads": len(access),
     }
+    if still:
+        result["dout_excursion_mv"] = max(still) * 1e3
     if selected:
         result["wl_far_ns"] = max(selected) * 1e9
     if replica:

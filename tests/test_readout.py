@@ -58,6 +58,23 @@ def test_wordline_delay():
     assert readout.figures(signals(), VDD)["wl_far_ns"] == pytest.approx(0.3, abs=0.01)
 
 
+def repeated_read(bump):
+    """A read at 10 ns that toggles nothing, with a small bump on dout0 whose size is known."""
+    table = signals(dout_times=())
+    table["dout0"] = numpy.full_like(TIME, VDD) - bump * numpy.exp(-((TIME - 12e-9) / 0.2e-9) ** 2)
+    table["dout1"] = numpy.zeros_like(TIME)
+    return table
+
+
+def test_excursion_of_a_repeated_read():
+    figures = readout.excursions(repeated_read(0.08), ["dout0", "dout1"], VDD, 20e-9)
+    assert figures == [pytest.approx(0.08, abs=0.002)]
+
+
+def test_excursion_skips_toggling_reads():
+    assert readout.excursions(signals(), ["dout0", "dout1"], VDD, 20e-9) == []
+
+
 def test_no_read_fails():
     table = signals()
     table["sae"] = numpy.zeros_like(TIME)

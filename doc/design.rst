@@ -1,0 +1,66 @@
+Korvel design
+=============
+
+Korvel is a 16-word by 16-bit 6T SRAM macro of sg13_lv devices on IHP SG13G2. A word is a row, so every access reads or writes all 16 columns. This document describes the circuit as built and gives the points where it departs from the first plan, each of which went through the design review.
+
+Sequencer
+---------
+
+The sequencer is synthesised from ``rtl/sequencer.sv`` by Yosys to the kit's sg13g2 cells and typed out as a SPICE subcircuit by ``scripts/gates2spice.py``. Every whole-macro bench simulates that gate netlist on the kit's transistor netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - clock
+     - function
+   * - rst_sync[1:0]
+     - clk rising, reset by rst_n
+     - asserts reset at once and releases it on the second rising edge; ``rst`` is its inverse and resets every other register
+   * - a_q[3:0], we_q
+     - clk rising, loaded only when en is high
+     - the access's address and write enable
+   * - rise, fall
+     - rise on clk rising (toggles when en is high), fall on clk falling (copies rise)
+     - ``act = rise xor fall``, high from the rising edge of an enabled cycle to the falling edge, free of glitches because only one register changes at a time
+   * - din_q[15:0]
+     - clk through sg13g2_lgcp_1, gated by en and we
+     - write data, clocked only in write cycles
+
+Cycle
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - logic in timing_control
+   * - act rises
+     - precharge turns off at once: ``pch_n = (act or rwl_high) and not rst and not (complete and rwl_low)``
+   * - address settles
+     - ``wl_en = go and go_delayed and (not done or we_q)``, where ``go = act and not rst`` through a NOR matched to the predecoder and ``go_delayed`` follows it through two more gates, so wl_en rises after the address has settled and falls with act
+   * - replica bitline falls past the detector
+     - ``done`` is latched until act falls; in reads it ends ``wl_en`` and raises ``sae``
+   * - all 16 output latches report ready
+     - ``complete`` is latched until act falls and ends ``sae``
+   * - replica wordline seen below the Schmitt detector's trip point
+     - in reads, with ``complete`` held, precharge restarts
+   * - act falls
+     - in writes ``wl_en`` and ``wen`` fall, and precharge restarts once the replica wordline is seen low; both latches clear
+
+In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
+
+Replica column
+--------------
+
+The replica wordline is driven by a 17th wordline driver with both predecoded inputs at vdd and carries the gates of 16 cells like a data row. Four replica cells (a bit cell with its blb-side node tied to vdd, so it holds 0 through its own pull-down) discharge the replica bitline. The other 12 cells on the replica bitline and the 12 row loads on the replica wordline are replica cells too, because a plain cell that is never written stays at its metastable point in simulation. The row loads have bl at vss and blb at vdd, so they draw no read current. The replica bitline also carries a precharge cell, a sense-amplifier gate and a write-driver drain, like a data bitline.
+
+Output latch and completion
+---------------------------
+
+The sense amplifier's low output stops near the pair's common source (about 0.5 V at tt), so the output latch starts with a rail-to-rail restoring stage (PMOS inputs on sa_q and sa_qb, cross-coupled NMOS load, reset while sae is low). A NOR set-reset latch with rst follows, then the dout buffer. Each latch raises ``ready`` once it holds the amplifier's decision, and the timing control ANDs the 16 ready signals. No dummy amplifier ends sae, so a column with a large offset is waited for.
+
+Departures from the plan
+------------------------
+
+A 16-cell bitline is light (about 20 fF) and the cell's read current is near 50 uA at tt, so a data bitline discharges by about 1 V in the 0.5 ns that the replica loop needs to end the wordline. The split at sae is about 1.1 V at every corner instead of the planned 130 to 300 mV. The split row is met by a wide margin, but the bitlines cost about three times the planned read energy, and the sense amplifier sees a full-swing input, so its delay is set by I_SS slewing its output nodes rather than by regeneration.

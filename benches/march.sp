@@ -14,25 +14,30 @@ vaddr0 addr0_src 0 pulse(0 {vdd} 235n 100p 100p 49.9n 100n)
 vaddr1 addr1_src 0 pulse(0 {vdd} 285n 100p 100p 99.9n 200n)
 vaddr2 addr2_src 0 pulse(0 {vdd} 385n 100p 100p 199.9n 400n)
 vaddr3 addr3_src 0 pulse(0 {vdd} 585n 100p 100p 399.9n 800n)
-vphase phase 0 pwl(0 0 1785n 0 1785.1n {vdd})
 
-* checkerboard data: bit c of row r is r0 xor c0, inverted in the second half
-xdata0 din0_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata1 din1_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata2 din2_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata3 din3_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata4 din4_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata5 din5_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata6 din6_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata7 din7_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata8 din8_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata9 din9_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata10 din10_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata11 din11_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata12 din12_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata13 din13_src addr0_src phase vbench 0 sg13g2_xnor2_1
-xdata14 din14_src addr0_src phase vbench 0 sg13g2_xor2_1
-xdata15 din15_src addr0_src phase vbench 0 sg13g2_xnor2_1
+* checkerboard data: bit c of row r is r0 xor c0, inverted in the second half (from 1785 ns).
+* data_even follows addr0 for 16 cycles of it, then its inverse; data_odd is vdd minus data_even.
+vdata_first data_even data_second pulse(0 {vdd} 235n 100p 100p 49.9n 100n 16)
+vdata_second data_second 0 pulse(0 {vdd} 1785n 100p 100p 49.9n 100n)
+vodd_ref odd_ref 0 {vdd}
+vodd_first odd_ref odd_second pulse(0 {vdd} 235n 100p 100p 49.9n 100n 16)
+vodd_second odd_second data_odd pulse(0 {vdd} 1785n 100p 100p 49.9n 100n)
+vdin0 din0_src data_even 0
+vdin1 din1_src data_odd 0
+vdin2 din2_src data_even 0
+vdin3 din3_src data_odd 0
+vdin4 din4_src data_even 0
+vdin5 din5_src data_odd 0
+vdin6 din6_src data_even 0
+vdin7 din7_src data_odd 0
+vdin8 din8_src data_even 0
+vdin9 din9_src data_odd 0
+vdin10 din10_src data_even 0
+vdin11 din11_src data_odd 0
+vdin12 din12_src data_even 0
+vdin13 din13_src data_odd 0
+vdin14 din14_src data_even 0
+vdin15 din15_src data_odd 0
 
 .include harness.spice
 
@@ -50,71 +55,76 @@ tran 2n 3390n
 
 * pch_n low while any wordline is above 10% of vdd
 let vsup = v(vdd)[0]
-let high = v(xmacro.xarray.rwl) > 0.1*vsup
-let high = high + (v(xmacro.xarray.wl0) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl1) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl2) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl3) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl4) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl5) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl6) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl7) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl8) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl9) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl10) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl11) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl12) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl13) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl14) > 0.1*vsup)
-let high = high + (v(xmacro.xarray.wl15) > 0.1*vsup)
-let overlap = (high > 0) * (v(xmacro.xarray.pch_n) < 0.5*vsup)
+let high = v(xmacro.xarray.rwl) gt 0.1*vsup
+let high = high + (v(xmacro.xarray.wl0) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl1) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl2) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl3) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl4) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl5) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl6) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl7) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl8) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl9) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl10) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl11) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl12) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl13) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl14) gt 0.1*vsup)
+let high = high + (v(xmacro.xarray.wl15) gt 0.1*vsup)
+let overlap = (high gt 0) * (v(xmacro.xarray.pch_n) lt 0.5*vsup)
 let overlap_time = integ(overlap)
 let write_overlap_ps = 1e12*overlap_time[length(overlap_time) - 1]
 
 * compare each read with the pattern, 20 ns after its clock edge
+* linearize makes a new plot, so carry the scalars over in variables
+set vsup_value = "$&vsup"
+set overlap_value = "$&write_overlap_ps"
 linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+let vsup = $vsup_value
+let write_overlap_ps = $overlap_value
 let bit_errors = 0
 let bits_read = 0
 let cycle = 16
-while cycle < 64
+while cycle lt 64
   let row = cycle - 16*floor(cycle/16)
-  let phase = cycle >= 32
+  let half = cycle ge 32
   let index = floor((200n + cycle*50n + 20n)/2n + 0.5)
-  let expected = (row + 0 + phase) - 2*floor((row + 0 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout0)[index] > 0.5*vsup) != expected)
-  let expected = (row + 1 + phase) - 2*floor((row + 1 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout1)[index] > 0.5*vsup) != expected)
-  let expected = (row + 2 + phase) - 2*floor((row + 2 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout2)[index] > 0.5*vsup) != expected)
-  let expected = (row + 3 + phase) - 2*floor((row + 3 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout3)[index] > 0.5*vsup) != expected)
-  let expected = (row + 4 + phase) - 2*floor((row + 4 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout4)[index] > 0.5*vsup) != expected)
-  let expected = (row + 5 + phase) - 2*floor((row + 5 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout5)[index] > 0.5*vsup) != expected)
-  let expected = (row + 6 + phase) - 2*floor((row + 6 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout6)[index] > 0.5*vsup) != expected)
-  let expected = (row + 7 + phase) - 2*floor((row + 7 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout7)[index] > 0.5*vsup) != expected)
-  let expected = (row + 8 + phase) - 2*floor((row + 8 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout8)[index] > 0.5*vsup) != expected)
-  let expected = (row + 9 + phase) - 2*floor((row + 9 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout9)[index] > 0.5*vsup) != expected)
-  let expected = (row + 10 + phase) - 2*floor((row + 10 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout10)[index] > 0.5*vsup) != expected)
-  let expected = (row + 11 + phase) - 2*floor((row + 11 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout11)[index] > 0.5*vsup) != expected)
-  let expected = (row + 12 + phase) - 2*floor((row + 12 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout12)[index] > 0.5*vsup) != expected)
-  let expected = (row + 13 + phase) - 2*floor((row + 13 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout13)[index] > 0.5*vsup) != expected)
-  let expected = (row + 14 + phase) - 2*floor((row + 14 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout14)[index] > 0.5*vsup) != expected)
-  let expected = (row + 15 + phase) - 2*floor((row + 15 + phase)/2)
-  let bit_errors = bit_errors + ((v(dout15)[index] > 0.5*vsup) != expected)
+  let expected = (row + 0 + half) - 2*floor((row + 0 + half)/2)
+  let bit_errors = bit_errors + ((v(dout0)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 1 + half) - 2*floor((row + 1 + half)/2)
+  let bit_errors = bit_errors + ((v(dout1)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 2 + half) - 2*floor((row + 2 + half)/2)
+  let bit_errors = bit_errors + ((v(dout2)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 3 + half) - 2*floor((row + 3 + half)/2)
+  let bit_errors = bit_errors + ((v(dout3)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 4 + half) - 2*floor((row + 4 + half)/2)
+  let bit_errors = bit_errors + ((v(dout4)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 5 + half) - 2*floor((row + 5 + half)/2)
+  let bit_errors = bit_errors + ((v(dout5)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 6 + half) - 2*floor((row + 6 + half)/2)
+  let bit_errors = bit_errors + ((v(dout6)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 7 + half) - 2*floor((row + 7 + half)/2)
+  let bit_errors = bit_errors + ((v(dout7)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 8 + half) - 2*floor((row + 8 + half)/2)
+  let bit_errors = bit_errors + ((v(dout8)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 9 + half) - 2*floor((row + 9 + half)/2)
+  let bit_errors = bit_errors + ((v(dout9)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 10 + half) - 2*floor((row + 10 + half)/2)
+  let bit_errors = bit_errors + ((v(dout10)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 11 + half) - 2*floor((row + 11 + half)/2)
+  let bit_errors = bit_errors + ((v(dout11)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 12 + half) - 2*floor((row + 12 + half)/2)
+  let bit_errors = bit_errors + ((v(dout12)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 13 + half) - 2*floor((row + 13 + half)/2)
+  let bit_errors = bit_errors + ((v(dout13)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 14 + half) - 2*floor((row + 14 + half)/2)
+  let bit_errors = bit_errors + ((v(dout14)[index] gt 0.5*vsup) ne expected)
+  let expected = (row + 15 + half) - 2*floor((row + 15 + half)/2)
+  let bit_errors = bit_errors + ((v(dout15)[index] gt 0.5*vsup) ne expected)
   let bits_read = bits_read + 16
   let cycle = cycle + 1
-  if cycle = 32
+  if cycle eq 32
     let cycle = 48
   end
 end

@@ -76,17 +76,17 @@ The plan of Korvel was reviewed before design work by readers who had only the s
      - By pch_n = act and not done, precharge restarts 0.15 ns after done, before sae and with the row still open, so the split is erased while the amplifier decides. In writes it fights the write drivers.
      - high
      - done no longer gates pch_n. In reads precharge restarts once every column has latched and the replica wordline is low, in writes once act, wen and the replica wordline are low.
-     - ``march`` (write_overlap_ps), ``read`` (split_mv)
+     - ``march`` at every corner (row write_overlap, precharge never on under an open row), ``read`` (split_mv)
    * - C2
      - After a decision the low amplifier output cannot fall below the pair's common source (about 0.4 V at 1.2 V, 0.52 V at 1.32 V), so an inverter tripping at 0.3 VDD never sets the latch.
      - high
      - The output latch starts with a rail-to-rail stage reset by sae (PMOS inputs on sa_q and sa_qb, cross-coupled NMOS load).
-     - ``sa`` bench loaded by the output latch at 1.08 V and 1.32 V, ``march``
+     - ``sa`` bench, amplifier loaded by the output latch, at every corner and so at 1.08 V and 1.32 V (row sa_latch_set), and ``march``
    * - C3
      - A dummy amplifier on the replica bitline sees about 0.5 V and ends sae before a data amplifier with 3-sigma offset has latched.
      - high
      - No dummy amplifier. sae ends when all 16 output latches report ready, and that completion is held until act falls.
-     - ``march`` and ``read``; no whole-macro bench has mismatch yet
+     - ``sa`` bench at every corner (row ready_after_latch: ready rises 66 to 176 ps after the latch state in the schematic runs of the sa bench), ``march`` and ``read``; no whole-macro bench has mismatch yet, so a slow column with offset is not simulated in the macro
 
 Review of the design as built
 -----------------------------
@@ -110,7 +110,7 @@ The design as built (the Korvel design document) changes the plan in its cycle, 
    * - D2
      - With a full bitline swing the read energy recomputes to about 1.95 pJ against 2 pJ, with no margin.
      - medium
-     - The energy bench measured 3.33 pJ at tt, so the row is unmet. The sense path is being made faster so that sae ends sooner, and a weaker access device would lower the bitline charge.
+     - The case held. The energy bench gives 2.88 pJ at tt (schematic), so the row is unmet and in the pending list. A run with the array's supply split by block puts the output latches at 0.91 pJ and the precharge at 0.43 pJ; the fix waits for the tuning of the sense path (failure note "Read energy over 2 pJ").
      - ``energy`` bench (row read_energy, pending)
    * - D3
      - If the sequencer's act toggles and address registers had no reset, act would stay unknown in Icarus and power up anywhere in ngspice.

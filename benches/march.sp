@@ -1,12 +1,38 @@
 * korvel march: checkerboard and its inverse written to every row and read back at 20 MHz
 .include ../spice/korvel.spice
 
+* Convergence aid for this long deck alone: without it the transient stopped with 'Timestep too small'
+* at 1.3 us at sf and fs (failure note "Time step failures at clock edges in the march").
+* A 10 GOhm shunt on every node and a gmin of 1e-11 S add at most 0.1 nA a node, against uA of cell and
+* driver currents, and no figure of this bench is a current.
+.option gmin=1e-11 rshunt=1e10
+
 * supply
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * stimulus: clock edges from 100 ns, accesses from 200 ns, inputs change 15 ns before each edge
-vclk clk_src 0 pulse(0 {vdd} 100n 100p 100p 24.9n 50n)
+* The clock is a list of its edges (rise at 100 ns + 50 ns k, fall 25 ns later, 100 ps each) rather than a
+* periodic pulse: with a pulse source the transient stopped at a rising edge at the typical corner
+* (failure note "Time step failures at clock edges in the march").
+vclk clk_src 0 pwl(0 0
++ 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0 150n 0 150.1n {vdd} 175n {vdd} 175.1n 0 200n 0 200.1n {vdd} 225n {vdd} 225.1n 0 250n 0 250.1n {vdd} 275n {vdd} 275.1n 0
++ 300n 0 300.1n {vdd} 325n {vdd} 325.1n 0 350n 0 350.1n {vdd} 375n {vdd} 375.1n 0 400n 0 400.1n {vdd} 425n {vdd} 425.1n 0 450n 0 450.1n {vdd} 475n {vdd} 475.1n 0
++ 500n 0 500.1n {vdd} 525n {vdd} 525.1n 0 550n 0 550.1n {vdd} 575n {vdd} 575.1n 0 600n 0 600.1n {vdd} 625n {vdd} 625.1n 0 650n 0 650.1n {vdd} 675n {vdd} 675.1n 0
++ 700n 0 700.1n {vdd} 725n {vdd} 725.1n 0 750n 0 750.1n {vdd} 775n {vdd} 775.1n 0 800n 0 800.1n {vdd} 825n {vdd} 825.1n 0 850n 0 850.1n {vdd} 875n {vdd} 875.1n 0
++ 900n 0 900.1n {vdd} 925n {vdd} 925.1n 0 950n 0 950.1n {vdd} 975n {vdd} 975.1n 0 1000n 0 1000.1n {vdd} 1025n {vdd} 1025.1n 0 1050n 0 1050.1n {vdd} 1075n {vdd} 1075.1n 0
++ 1100n 0 1100.1n {vdd} 1125n {vdd} 1125.1n 0 1150n 0 1150.1n {vdd} 1175n {vdd} 1175.1n 0 1200n 0 1200.1n {vdd} 1225n {vdd} 1225.1n 0 1250n 0 1250.1n {vdd} 1275n {vdd} 1275.1n 0
++ 1300n 0 1300.1n {vdd} 1325n {vdd} 1325.1n 0 1350n 0 1350.1n {vdd} 1375n {vdd} 1375.1n 0 1400n 0 1400.1n {vdd} 1425n {vdd} 1425.1n 0 1450n 0 1450.1n {vdd} 1475n {vdd} 1475.1n 0
++ 1500n 0 1500.1n {vdd} 1525n {vdd} 1525.1n 0 1550n 0 1550.1n {vdd} 1575n {vdd} 1575.1n 0 1600n 0 1600.1n {vdd} 1625n {vdd} 1625.1n 0 1650n 0 1650.1n {vdd} 1675n {vdd} 1675.1n 0
++ 1700n 0 1700.1n {vdd} 1725n {vdd} 1725.1n 0 1750n 0 1750.1n {vdd} 1775n {vdd} 1775.1n 0 1800n 0 1800.1n {vdd} 1825n {vdd} 1825.1n 0 1850n 0 1850.1n {vdd} 1875n {vdd} 1875.1n 0
++ 1900n 0 1900.1n {vdd} 1925n {vdd} 1925.1n 0 1950n 0 1950.1n {vdd} 1975n {vdd} 1975.1n 0 2000n 0 2000.1n {vdd} 2025n {vdd} 2025.1n 0 2050n 0 2050.1n {vdd} 2075n {vdd} 2075.1n 0
++ 2100n 0 2100.1n {vdd} 2125n {vdd} 2125.1n 0 2150n 0 2150.1n {vdd} 2175n {vdd} 2175.1n 0 2200n 0 2200.1n {vdd} 2225n {vdd} 2225.1n 0 2250n 0 2250.1n {vdd} 2275n {vdd} 2275.1n 0
++ 2300n 0 2300.1n {vdd} 2325n {vdd} 2325.1n 0 2350n 0 2350.1n {vdd} 2375n {vdd} 2375.1n 0 2400n 0 2400.1n {vdd} 2425n {vdd} 2425.1n 0 2450n 0 2450.1n {vdd} 2475n {vdd} 2475.1n 0
++ 2500n 0 2500.1n {vdd} 2525n {vdd} 2525.1n 0 2550n 0 2550.1n {vdd} 2575n {vdd} 2575.1n 0 2600n 0 2600.1n {vdd} 2625n {vdd} 2625.1n 0 2650n 0 2650.1n {vdd} 2675n {vdd} 2675.1n 0
++ 2700n 0 2700.1n {vdd} 2725n {vdd} 2725.1n 0 2750n 0 2750.1n {vdd} 2775n {vdd} 2775.1n 0 2800n 0 2800.1n {vdd} 2825n {vdd} 2825.1n 0 2850n 0 2850.1n {vdd} 2875n {vdd} 2875.1n 0
++ 2900n 0 2900.1n {vdd} 2925n {vdd} 2925.1n 0 2950n 0 2950.1n {vdd} 2975n {vdd} 2975.1n 0 3000n 0 3000.1n {vdd} 3025n {vdd} 3025.1n 0 3050n 0 3050.1n {vdd} 3075n {vdd} 3075.1n 0
++ 3100n 0 3100.1n {vdd} 3125n {vdd} 3125.1n 0 3150n 0 3150.1n {vdd} 3175n {vdd} 3175.1n 0 3200n 0 3200.1n {vdd} 3225n {vdd} 3225.1n 0 3250n 0 3250.1n {vdd} 3275n {vdd} 3275.1n 0
++ 3300n 0 3300.1n {vdd} 3325n {vdd} 3325.1n 0 3350n 0 3350.1n {vdd} 3375n {vdd} 3375.1n 0)
 vrst rst_n_src 0 pwl(0 0 60n 0 60.1n {vdd})
 ven en_src 0 pwl(0 0 185n 0 185.1n {vdd})
 vwe we_src 0 pulse(0 {vdd} 185n 100p 100p 799.9n 1600n)

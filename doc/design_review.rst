@@ -122,3 +122,43 @@ The design as built (the Korvel design document) changes the plan in its cycle, 
      - medium
      - None needed if the overlap stays zero.
      - ``march`` prints write_overlap_ps at every corner (row write_overlap)
+
+CPU time
+--------
+
+Finding R6 asked for the CPU time of the whole-macro benches before the full march. The times below are the user CPU time of ``signoff sim`` of one bench at one corner on the schematic, measured with ``/usr/bin/time``, one ngspice thread a run, with several runs sharing the machine's 8 cores. Each bench's ``minutes`` in the configuration (march 120, read 45, energy 20, standby 6, powerup 3) is two to seven times the slowest time measured, the larger factors on the short benches, whose corners other than tt and slow were not timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - bench
+     - typical corner
+     - slow corner
+     - run
+   * - march, four cycles
+     - not run
+     - 6.3 min
+     - a four-cycle cut of the march deck at commit a963296 (the cut was not kept)
+   * - march, 64 cycles
+     - MARCH_TT
+     - 59.3 min
+     - the march deck with its convergence aid (failure note "Time step failures at clock edges in the march"); fast 53.0, sf 55.8 and fs 54.7 min
+   * - read (0 and 70 C)
+     - 16.2 min
+     - 17.5 min
+     - commit 95d6566, whose circuit is the present one
+   * - energy
+     - 6.9 min
+     - 7.8 min
+     - commit 95d6566, whose circuit is the present one
+   * - standby
+     - 1.6 min
+     - 2.0 min
+     - commit 95d6566, whose circuit is the present one
+   * - powerup
+     - 0.5 min
+     - 0.4 min
+     - commit 95d6566, whose circuit is the present one
+
+The 64-cycle march takes 53 to 59 CPU-minutes at every corner, over the 45 CPU-minutes allowed a march run, so this is a finding. Its cause is the size of the transient: about 3,000 PSP transistors, each with about four internal nodes (14,871 solution vectors, 12,960 of them inside devices), solved with KLU over 3.39 us at reltol=1e-4, the tolerance that the time step failures made necessary (failure note "Time step failures with the default tolerance"). The pattern is not shortened to hide it: 16 rows, two patterns and every bit stay. The way left is the model, once built, for quick checks of the logic around the array; the transistor march stays the sign-off.

@@ -141,9 +141,9 @@ Finding R6 asked for the CPU time of the whole-macro benches before the full mar
      - 6.3 min
      - a four-cycle cut of the march deck at commit a963296 (the cut was not kept)
    * - march, 64 cycles
-     - MARCH_TT
+     - 61.2 min
      - 59.3 min
-     - the march deck with its convergence aid (failure note "Time step failures at clock edges in the march"); fast 53.0, sf 55.8 and fs 54.7 min
+     - tt: the march deck of commit b461134 run by ngspice on the netlist that ``signoff sim`` wrote (bit_errors 0, bits_read 512, write_overlap_ps 0); slow, fast (53.0 min), sf (55.8 min) and fs (54.7 min): ``signoff sim`` with the convergence aid but the clock still a pulse source (failure note "Time step failures at clock edges in the march")
    * - read (0 and 70 C)
      - 16.2 min
      - 17.5 min
@@ -161,4 +161,6 @@ Finding R6 asked for the CPU time of the whole-macro benches before the full mar
      - 0.4 min
      - commit 95d6566, whose circuit is the present one
 
-The 64-cycle march takes 53 to 59 CPU-minutes at every corner, over the 45 CPU-minutes allowed a march run, so this is a finding. Its cause is the size of the transient: about 3,000 PSP transistors, each with about four internal nodes (14,871 solution vectors, 12,960 of them inside devices), solved with KLU over 3.39 us at reltol=1e-4, the tolerance that the time step failures made necessary (failure note "Time step failures with the default tolerance"). The pattern is not shortened to hide it: 16 rows, two patterns and every bit stay. The way left is the model, once built, for quick checks of the logic around the array; the transistor march stays the sign-off.
+The 64-cycle march takes 53 to 62 CPU-minutes at every corner, over the 45 CPU-minutes allowed a march run, so this is a finding. Its cause is the size of the transient: about 3,000 PSP transistors, each with about four internal nodes (14,871 solution vectors, 12,960 of them inside devices), solved with KLU over 3.39 us at reltol=1e-4, the tolerance that the time step failures made necessary (failure note "Time step failures with the default tolerance"). The pattern is not shortened to hide it: 16 rows, two patterns and every bit stay. The way left is the model, once built, for quick checks of the logic around the array; the transistor march stays the sign-off.
+
+The whole CI run of commit b461134 on a clean clone (``.ci/run`` with an empty HOME, 2026-12-25) took 77.7 minutes of wall time and 442 CPU-minutes on the 8 cores, over the 75 minutes allowed a CI run, so this is a finding as well. Its cause is the same march: 442 CPU-minutes would fit in 56 minutes on 8 cores, but the five march runs, 53 to 62 CPU-minutes each, started only after the read bench's ten runs had taken the cores for about 16 minutes, so the march alone set the end of the run. The specification aims at 30 minutes for CI; that needs a march of fewer transistor-minutes, which waits for the model and the tuning of the sense path.

@@ -163,4 +163,4 @@ Finding R6 asked for the CPU time of the whole-macro benches before the full mar
 
 The 64-cycle march takes 53 to 62 CPU-minutes at every corner, over the 45 CPU-minutes allowed a march run, so this is a finding. Its cause is the size of the transient: about 3,000 PSP transistors, each with about four internal nodes (14,871 solution vectors, 12,960 of them inside devices), solved with KLU over 3.39 us at reltol=1e-4, the tolerance that the time step failures made necessary (failure note "Time step failures with the default tolerance"). The pattern is not shortened to hide it: 16 rows, two patterns and every bit stay. The way left is the model, once built, for quick checks of the logic around the array; the transistor march stays the sign-off.
 
-The whole CI run of commit b461134 on a clean clone (``.ci/run`` with an empty HOME, 2026-12-25) took 77.7 minutes of wall time and 442 CPU-minutes on the 8 cores, over the 75 minutes allowed a CI run, so this is a finding as well. Its cause is the same march: 442 CPU-minutes would fit in 56 minutes on 8 cores, but the five march runs, 53 to 62 CPU-minutes each, started only after the read bench's ten runs had taken the cores for about 16 minutes, so the march alone set the end of the run. The specification aims at 30 minutes for CI; that needs a march of fewer transistor-minutes, which waits for the model and the tuning of the sense path.
+The whole CI run of commit 6a112ec on a clean clone (``.ci/run`` with an empty HOME, 2026-12-25, the machine otherwise idle) took 62.6 minutes of wall time and 370 CPU-minutes on the 8 cores: within the 75 minutes allowed a CI run, but twice the 30 minutes that the specification aims at. An earlier run of commit b461134 took 77.7 minutes while a hand-run march shared the machine for its first 23 minutes. The cause is the march: the five march runs, 53 to 62 CPU-minutes each, start only after the read bench's ten runs have held the cores for about 13 minutes, so the march alone sets the end of the run. Coming nearer 30 minutes needs a march of fewer transistor-minutes, which waits for the model and the tuning of the sense path.

@@ -32,7 +32,7 @@ Korvel is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP 
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`, which calls `signoff run signoff/korvel.toml`) of commit b461134 on a clean clone on 2026-12-25 (the commit after it changes only documents and the pending list), and every one is from the schematic netlists: xschem leaf cells, SPICE assemblies and the sequencer's gate netlist on the kit's transistor cells. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet. "Worst" is the worst value over the corners, temperatures and samples that the row covers. The stretch rows are goals beyond the specification's limits; signoff reports their misses as notes, not as failures. Rows marked not measured have no bench yet and are listed in `signoff/pending`.
+Every figure below comes from the CI run (`.ci/run`, which calls `signoff run signoff/korvel.toml`) of commit b461134 on a clean clone on 2026-12-25; the CI run of commit 6a112ec, which changed only documents and the pending list, gave the same table. Every figure is from the schematic netlists: xschem leaf cells, SPICE assemblies and the sequencer's gate netlist on the kit's transistor cells. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet. "Worst" is the worst value over the corners, temperatures and samples that the row covers. The stretch rows are goals beyond the specification's limits; signoff reports their misses as notes, not as failures. Rows marked not measured have no bench yet and are listed in `signoff/pending`.
 
 | row | figure | limit | worst (where) | status |
 |---|---|---|---|---|

@@ -143,7 +143,7 @@ Finding R6 asked for the CPU time of the whole-macro benches before the full mar
    * - march, 64 cycles
      - 61.2 min
      - 59.3 min
-     - tt: the march deck of commit b461134 run by ngspice on the netlist that ``signoff sim`` wrote (bit_errors 0, bits_read 512, write_overlap_ps 0); slow, fast (53.0 min), sf (55.8 min) and fs (54.7 min): ``signoff sim`` with the convergence aid but the clock still a pulse source (failure note "Time step failures at clock edges in the march")
+     - tt: by hand, ngspice on the deck and netlist that ``signoff sim`` wrote, with the clock typed as the same list of edges that commit b461134 carries (bit_errors 0, bits_read 512, write_overlap_ps 0); slow, fast (53.0 min), sf (55.8 min) and fs (54.7 min): ``signoff sim`` with the convergence aid but the clock still a pulse source (failure note "Time step failures at clock edges in the march")
    * - read (0 and 70 C)
      - 16.2 min
      - 17.5 min

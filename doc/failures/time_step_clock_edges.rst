@@ -16,7 +16,7 @@ What was tried
 
 Cause
 -----
-Every failure sat on a breakpoint of the periodic pulse source, the step that failed was the first one after it, and the Newton solve failed at every step size down to 2.5e-21 s. The saved state there was sane, a restart ran through, and the same clock written as explicit edges ran through. The failure therefore lies in how the pulse source's repeated edges meet the time step control, not in the circuit. The source code of ngspice 45 was not read, so the exact mechanism is not known.
+Every failure but the one at fs (3.6 ns after an edge) sat on a breakpoint of the periodic pulse source, the step that failed was the first one after it, and the Newton solve failed at every step size down to 2.5e-21 s. The saved state there was sane, a restart ran through, and the same clock written as explicit edges ran through. The failure therefore lies in how the pulse source's repeated edges meet the time step control, not in the circuit. The source code of ngspice 45 was not read, so the exact mechanism is not known.
 
 Fix
 ---

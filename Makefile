@@ -2,6 +2,7 @@ CELLS := bitcell replica_cell precharge write_driver sense_amp output_latch \
          predecoder wordline_driver timing_control
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+TYPED := $(addprefix xschem/src/,predecoder.spice wordline_driver.spice timing_control.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists schematics sequencer clean
@@ -18,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@
 
 schematics:
-	$(PYTHON) xschem/mksch.py $(wildcard xschem/src/*.spice)
+	$(PYTHON) xschem/mksch.py $(TYPED)
 
 clean:
 	rm -rf build
@@ -37,8 +38,19 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.json scripts/gates2sp
 
 .PHONY: test march
 test: netlists
-	$(PYTHON) xschem/mksch.py --check $(wildcard xschem/src/*.spice)
+	$(PYTHON) xschem/mksch.py --check $(TYPED)
 	$(PYTHON) -m pytest -q tests
 
 march: all
 	signoff sim signoff/korvel.toml march --corner tt
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl >build/layout/magic.log 2>&1
+	@test -s $@

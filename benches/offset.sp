@@ -29,10 +29,10 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* bisection on bl minus blb, the higher input held at vdd
+* bisection on bl minus blb, the higher input held at vdd; 11 halvings of 128 mV resolve 0.0625 mV
 let low = -0.064
 let high = 0.064
-repeat 14
+repeat 11
   let middle = (low + high) / 2
   let bl_value = $supply - (abs(middle) - middle) / 2
   let blb_value = $supply - (abs(middle) + middle) / 2

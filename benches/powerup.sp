@@ -36,7 +36,7 @@ xdata15 din15_src data vbench 0 sg13g2_buf_1
 xmacro clk rst_n en we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 
-+ vdd 0 korvel
++ vdd vdd vdd vdd vdd vdd vdd 0 korvel
 
 .tran 2n 300n
 

@@ -1,8 +1,14 @@
 * korvel standby: idle macro holding a checkerboard, clock stopped low, en low, reset released
 .include ../spice/korvel.spice
 
-* supplies
-vsupply vdd 0 {vdd}
+* block supplies, each fed apart to give its share
+vsequencer vdd_sequencer 0 {vdd}
+vrow vdd_row 0 {vdd}
+vtiming vdd_timing 0 {vdd}
+vcell vdd_cell 0 {vdd}
+vpch vdd_pch 0 {vdd}
+vsa vdd_sa 0 {vdd}
+vlatch vdd_latch 0 {vdd}
 vbench vbench 0 {vdd}
 
 * three clock edges release the reset synchroniser, then the clock stops low
@@ -38,11 +44,24 @@ xdata15 din15_src data vbench 0 sg13g2_buf_1
 xmacro clk rst_n en we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 
-+ vdd 0 korvel
++ vdd_sequencer vdd_row vdd_timing vdd_cell vdd_pch vdd_sa vdd_latch 0 korvel
 
 .include checkerboard.spice
 
 .tran 2n 700n
-.meas tran idd_avg avg i(vsupply) from=400n to=700n
-.meas tran idd_ua param='-idd_avg*1e6'
+.meas tran sequencer_avg avg i(vsequencer) from=400n to=700n
+.meas tran sequencer_ua param='-sequencer_avg*1e6'
+.meas tran row_avg avg i(vrow) from=400n to=700n
+.meas tran row_ua param='-row_avg*1e6'
+.meas tran timing_avg avg i(vtiming) from=400n to=700n
+.meas tran timing_ua param='-timing_avg*1e6'
+.meas tran cell_avg avg i(vcell) from=400n to=700n
+.meas tran cell_ua param='-cell_avg*1e6'
+.meas tran pch_avg avg i(vpch) from=400n to=700n
+.meas tran pch_ua param='-pch_avg*1e6'
+.meas tran sa_avg avg i(vsa) from=400n to=700n
+.meas tran sa_ua param='-sa_avg*1e6'
+.meas tran latch_avg avg i(vlatch) from=400n to=700n
+.meas tran latch_ua param='-latch_avg*1e6'
+.meas tran idd_ua param='sequencer_ua + row_ua + timing_ua + cell_ua + pch_ua + sa_ua + latch_ua'
 .end

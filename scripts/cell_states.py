@@ -22,4 +22,3 @@ if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
     (folder / "checkerboard.spice").write_text(cards(0, "xmacro.xarray"))
     (folder / "checkerboard_inverse.spice").write_text(cards(1, "xmacro.xarray"))
-    (folder / "checkerboard_halves.spice").write_text(cards(0, "xarray"))

@@ -95,6 +95,45 @@ def first_rise_after(signals, name, edges, vdd, window):
     return delays
 
 
+def last_crossing(signals, names, start, window, vdd):
+    """The last 50% crossing, either way, of any of the named waves within window after start."""
+    time = signals["time"]
+    found = [moment for name in names for rising in (True, False)
+             for moment in crossings(time, signals[name], vdd / 2, rising) if start < moment < start + window]
+    return max(found) if found else None
+
+
+def stages(signals, wordlines, restoring, outputs, vdd, window):
+    """Stage times of each read: clk to the selected wordline, wordline to sae, sae to the last restoring
+    stage output and from there to the last dout, as (clk, wordline, sae, restoring, dout) times."""
+    time = signals["time"]
+    found = []
+    for edge in crossings(time, signals["clk"], vdd / 2):
+        sae = [moment for moment in crossings(time, signals["sae"], vdd / 2) if edge < moment < edge + window]
+        rises = [moment for name in wordlines for moment in crossings(time, signals[name], vdd / 2)
+                 if edge < moment < edge + window]
+        if not sae or not rises:
+            continue
+        settled = [moment for name in restoring for moment in crossings(time, signals[name], vdd / 2)
+                   if sae[0] < moment < edge + window]
+        dout = last_crossing(signals, outputs, edge, window, vdd)
+        if not settled or dout is None:
+            continue
+        found.append((edge, min(rises), sae[0], max(settled), dout))
+    return found
+
+
+def swings(signals, columns, reads, vdd, window):
+    """The largest bitline swing below vdd within window after each read's clock edge."""
+    time = signals["time"]
+    found = []
+    for edge in reads:
+        inside = (time > edge) & (time < edge + window)
+        lowest = min(numpy.min(signals[f"{column}.{side}"][inside]) for column in columns for side in ("bl", "blb"))
+        found.append(vdd - lowest)
+    return found
+
+
 def figures(signals, vdd):
     def named(suffix):
         found = [name for name in signals if name == suffix or name.endswith("." + suffix)]
@@ -111,13 +150,15 @@ def figures(signals, vdd):
     if not outputs:
         raise Garbled("no dout signals")
     plain.update({name: signals[name] for name in outputs})
+    wordlines = [name for name in signals if name.split(".")[-1].startswith("wl") and name.split(".")[-1][2:].isdigit()]
+    restoring = [name for name in signals if name.split(".")[-1] in ("set", "clear")]
+    plain.update({name: signals[name] for name in wordlines + restoring})
 
     split = splits(plain, ("xcolumn0", "xcolumn15"), vdd)
     access = access_times(plain, outputs, vdd, 20e-9)
     if not split or not access:
         raise Garbled("no read: sae never rose or no dout moved after a clock edge")
     reads = [edge for edge, _ in access]
-    wordlines = [name for name in signals if name.split(".")[-1].startswith("wl") and name.split(".")[-1][2:].isdigit()]
     selected = [delay for name in wordlines for delay in first_rise_after(signals, name, reads, vdd, 20e-9)]
     replica = first_rise_after(plain, "rwl", reads, vdd, 20e-9)
     still = excursions(plain, outputs, vdd, 20e-9)
@@ -132,6 +173,14 @@ def figures(signals, vdd):
         result["wl_far_ns"] = max(selected) * 1e9
     if replica:
         result["rwl_far_ns"] = max(replica) * 1e9
+    timed = stages(plain, wordlines, restoring, outputs, vdd, 20e-9) if restoring else []
+    if timed:
+        result["clk_to_wl_ns"] = max(wordline - edge for edge, wordline, _, _, _ in timed) * 1e9
+        result["wl_to_sae_ns"] = max(sae - wordline for _, wordline, sae, _, _ in timed) * 1e9
+        result["sae_to_restore_ns"] = max(settled - sae for _, _, sae, settled, _ in timed) * 1e9
+        result["restore_to_dout_ns"] = max(dout - settled for _, _, _, settled, dout in timed) * 1e9
+        result["bl_swing_mv"] = max(swings(plain, ("xcolumn0", "xcolumn15"), [edge for edge, *_ in timed],
+                                           vdd, 20e-9)) * 1e3
     return result
 
 

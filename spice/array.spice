@@ -2,65 +2,65 @@
 .include column.spice
 .include replica_column.spice
 
-.subckt array a_q0 a_q1 a_q2 a_q3 act we_q rst din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
+.subckt array a_q0 a_q1 a_q2 a_q3 act we_q rst din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd_row vdd_timing vdd_cell vdd_pch vdd_sa vdd_latch vss
 
 * row select
-xpredecode_low a_q0 a_q1 pl0 pl1 pl2 pl3 vdd vss predecoder
-xpredecode_high a_q2 a_q3 ph0 ph1 ph2 ph3 vdd vss predecoder
-xrow0 pl0 ph0 wl_en wl0 vdd vss wordline_driver
-xrow1 pl1 ph0 wl_en wl1 vdd vss wordline_driver
-xrow2 pl2 ph0 wl_en wl2 vdd vss wordline_driver
-xrow3 pl3 ph0 wl_en wl3 vdd vss wordline_driver
-xrow4 pl0 ph1 wl_en wl4 vdd vss wordline_driver
-xrow5 pl1 ph1 wl_en wl5 vdd vss wordline_driver
-xrow6 pl2 ph1 wl_en wl6 vdd vss wordline_driver
-xrow7 pl3 ph1 wl_en wl7 vdd vss wordline_driver
-xrow8 pl0 ph2 wl_en wl8 vdd vss wordline_driver
-xrow9 pl1 ph2 wl_en wl9 vdd vss wordline_driver
-xrow10 pl2 ph2 wl_en wl10 vdd vss wordline_driver
-xrow11 pl3 ph2 wl_en wl11 vdd vss wordline_driver
-xrow12 pl0 ph3 wl_en wl12 vdd vss wordline_driver
-xrow13 pl1 ph3 wl_en wl13 vdd vss wordline_driver
-xrow14 pl2 ph3 wl_en wl14 vdd vss wordline_driver
-xrow15 pl3 ph3 wl_en wl15 vdd vss wordline_driver
+xpredecode_low a_q0 a_q1 pl0 pl1 pl2 pl3 vdd_row vss predecoder
+xpredecode_high a_q2 a_q3 ph0 ph1 ph2 ph3 vdd_row vss predecoder
+xrow0 pl0 ph0 wl_en wl0 vdd_row vss wordline_driver
+xrow1 pl1 ph0 wl_en wl1 vdd_row vss wordline_driver
+xrow2 pl2 ph0 wl_en wl2 vdd_row vss wordline_driver
+xrow3 pl3 ph0 wl_en wl3 vdd_row vss wordline_driver
+xrow4 pl0 ph1 wl_en wl4 vdd_row vss wordline_driver
+xrow5 pl1 ph1 wl_en wl5 vdd_row vss wordline_driver
+xrow6 pl2 ph1 wl_en wl6 vdd_row vss wordline_driver
+xrow7 pl3 ph1 wl_en wl7 vdd_row vss wordline_driver
+xrow8 pl0 ph2 wl_en wl8 vdd_row vss wordline_driver
+xrow9 pl1 ph2 wl_en wl9 vdd_row vss wordline_driver
+xrow10 pl2 ph2 wl_en wl10 vdd_row vss wordline_driver
+xrow11 pl3 ph2 wl_en wl11 vdd_row vss wordline_driver
+xrow12 pl0 ph3 wl_en wl12 vdd_row vss wordline_driver
+xrow13 pl1 ph3 wl_en wl13 vdd_row vss wordline_driver
+xrow14 pl2 ph3 wl_en wl14 vdd_row vss wordline_driver
+xrow15 pl3 ph3 wl_en wl15 vdd_row vss wordline_driver
 
 * self-timing
-xreplica wl_en pch_n rbl rwl vdd vss replica_column
-xtiming act we_q rst rbl rwl ready0 ready1 ready2 ready3 ready4 ready5 ready6 ready7 ready8 ready9 ready10 ready11 ready12 ready13 ready14 ready15 wl_en pch_n sae wen vdd vss timing_control
+xreplica wl_en pch_n rbl rwl vdd_timing vss replica_column
+xtiming act we_q rst rbl rwl ready0 ready1 ready2 ready3 ready4 ready5 ready6 ready7 ready8 ready9 ready10 ready11 ready12 ready13 ready14 ready15 wl_en pch_n sae wen vdd_timing vss timing_control
 
 * columns
-xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q0 sae sa_q0 sa_qb0 vdd vss column
-xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q1 sae sa_q1 sa_qb1 vdd vss column
-xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q2 sae sa_q2 sa_qb2 vdd vss column
-xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q3 sae sa_q3 sa_qb3 vdd vss column
-xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q4 sae sa_q4 sa_qb4 vdd vss column
-xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q5 sae sa_q5 sa_qb5 vdd vss column
-xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q6 sae sa_q6 sa_qb6 vdd vss column
-xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q7 sae sa_q7 sa_qb7 vdd vss column
-xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q8 sae sa_q8 sa_qb8 vdd vss column
-xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q9 sae sa_q9 sa_qb9 vdd vss column
-xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q10 sae sa_q10 sa_qb10 vdd vss column
-xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q11 sae sa_q11 sa_qb11 vdd vss column
-xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q12 sae sa_q12 sa_qb12 vdd vss column
-xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q13 sae sa_q13 sa_qb13 vdd vss column
-xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q14 sae sa_q14 sa_qb14 vdd vss column
-xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q15 sae sa_q15 sa_qb15 vdd vss column
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q0 sae sa_q0 sa_qb0 vdd_cell vdd_pch vdd_sa vss column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q1 sae sa_q1 sa_qb1 vdd_cell vdd_pch vdd_sa vss column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q2 sae sa_q2 sa_qb2 vdd_cell vdd_pch vdd_sa vss column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q3 sae sa_q3 sa_qb3 vdd_cell vdd_pch vdd_sa vss column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q4 sae sa_q4 sa_qb4 vdd_cell vdd_pch vdd_sa vss column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q5 sae sa_q5 sa_qb5 vdd_cell vdd_pch vdd_sa vss column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q6 sae sa_q6 sa_qb6 vdd_cell vdd_pch vdd_sa vss column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q7 sae sa_q7 sa_qb7 vdd_cell vdd_pch vdd_sa vss column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q8 sae sa_q8 sa_qb8 vdd_cell vdd_pch vdd_sa vss column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q9 sae sa_q9 sa_qb9 vdd_cell vdd_pch vdd_sa vss column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q10 sae sa_q10 sa_qb10 vdd_cell vdd_pch vdd_sa vss column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q11 sae sa_q11 sa_qb11 vdd_cell vdd_pch vdd_sa vss column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q12 sae sa_q12 sa_qb12 vdd_cell vdd_pch vdd_sa vss column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q13 sae sa_q13 sa_qb13 vdd_cell vdd_pch vdd_sa vss column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q14 sae sa_q14 sa_qb14 vdd_cell vdd_pch vdd_sa vss column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q15 sae sa_q15 sa_qb15 vdd_cell vdd_pch vdd_sa vss column
 
 * outputs
-xlatch0 sa_q0 sa_qb0 sae rst dout0 ready0 vdd vss output_latch
-xlatch1 sa_q1 sa_qb1 sae rst dout1 ready1 vdd vss output_latch
-xlatch2 sa_q2 sa_qb2 sae rst dout2 ready2 vdd vss output_latch
-xlatch3 sa_q3 sa_qb3 sae rst dout3 ready3 vdd vss output_latch
-xlatch4 sa_q4 sa_qb4 sae rst dout4 ready4 vdd vss output_latch
-xlatch5 sa_q5 sa_qb5 sae rst dout5 ready5 vdd vss output_latch
-xlatch6 sa_q6 sa_qb6 sae rst dout6 ready6 vdd vss output_latch
-xlatch7 sa_q7 sa_qb7 sae rst dout7 ready7 vdd vss output_latch
-xlatch8 sa_q8 sa_qb8 sae rst dout8 ready8 vdd vss output_latch
-xlatch9 sa_q9 sa_qb9 sae rst dout9 ready9 vdd vss output_latch
-xlatch10 sa_q10 sa_qb10 sae rst dout10 ready10 vdd vss output_latch
-xlatch11 sa_q11 sa_qb11 sae rst dout11 ready11 vdd vss output_latch
-xlatch12 sa_q12 sa_qb12 sae rst dout12 ready12 vdd vss output_latch
-xlatch13 sa_q13 sa_qb13 sae rst dout13 ready13 vdd vss output_latch
-xlatch14 sa_q14 sa_qb14 sae rst dout14 ready14 vdd vss output_latch
-xlatch15 sa_q15 sa_qb15 sae rst dout15 ready15 vdd vss output_latch
+xlatch0 sa_q0 sa_qb0 sae rst dout0 ready0 vdd_latch vss output_latch
+xlatch1 sa_q1 sa_qb1 sae rst dout1 ready1 vdd_latch vss output_latch
+xlatch2 sa_q2 sa_qb2 sae rst dout2 ready2 vdd_latch vss output_latch
+xlatch3 sa_q3 sa_qb3 sae rst dout3 ready3 vdd_latch vss output_latch
+xlatch4 sa_q4 sa_qb4 sae rst dout4 ready4 vdd_latch vss output_latch
+xlatch5 sa_q5 sa_qb5 sae rst dout5 ready5 vdd_latch vss output_latch
+xlatch6 sa_q6 sa_qb6 sae rst dout6 ready6 vdd_latch vss output_latch
+xlatch7 sa_q7 sa_qb7 sae rst dout7 ready7 vdd_latch vss output_latch
+xlatch8 sa_q8 sa_qb8 sae rst dout8 ready8 vdd_latch vss output_latch
+xlatch9 sa_q9 sa_qb9 sae rst dout9 ready9 vdd_latch vss output_latch
+xlatch10 sa_q10 sa_qb10 sae rst dout10 ready10 vdd_latch vss output_latch
+xlatch11 sa_q11 sa_qb11 sae rst dout11 ready11 vdd_latch vss output_latch
+xlatch12 sa_q12 sa_qb12 sae rst dout12 ready12 vdd_latch vss output_latch
+xlatch13 sa_q13 sa_qb13 sae rst dout13 ready13 vdd_latch vss output_latch
+xlatch14 sa_q14 sa_qb14 sae rst dout14 ready14 vdd_latch vss output_latch
+xlatch15 sa_q15 sa_qb15 sae rst dout15 ready15 vdd_latch vss output_latch
 .ends array

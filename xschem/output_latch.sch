@@ -1,184 +1,465 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {output_latch, typed out by xschem/mksch.py from xschem/src/output_latch.spice} 0 -220 0 0 0.4 0.4 {}
-C {ipin.sym} -300 0 0 0 {name=p0 lab=sa_q}
-C {ipin.sym} -300 40 0 0 {name=p1 lab=sa_qb}
-C {ipin.sym} -300 80 0 0 {name=p2 lab=sae}
-C {ipin.sym} -300 120 0 0 {name=p3 lab=rst}
-C {opin.sym} -300 160 0 0 {name=p4 lab=dout}
-C {opin.sym} -300 200 0 0 {name=p5 lab=ready}
-C {iopin.sym} -300 240 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -300 280 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l0 sig_type=std_logic lab=sae_n}
-C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 220 30 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 30 0 1 {name=l4 sig_type=std_logic lab=sae_n}
-C {lab_pin.sym} 600 0 0 0 {name=l5 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 640 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 0 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l8 sig_type=std_logic lab=restore_top}
-C {lab_pin.sym} 1020 0 0 0 {name=l9 sig_type=std_logic lab=sae_n}
-C {lab_pin.sym} 1060 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {off while sae is low so that the wide inputs leak through a stack} 1020 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 30 0 1 {name=l12 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1440 0 0 0 {name=l13 sig_type=std_logic lab=sa_qb}
-C {lab_pin.sym} 1480 -30 0 1 {name=l14 sig_type=std_logic lab=restore_top}
-C {lab_pin.sym} 1480 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {pmos inputs because the low amplifier output stops near 0.5 v, wide to trip early in the fall} 1440 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 30 0 1 {name=l16 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1860 0 0 0 {name=l17 sig_type=std_logic lab=sa_q}
-C {lab_pin.sym} 1900 -30 0 1 {name=l18 sig_type=std_logic lab=restore_top}
-C {lab_pin.sym} 1900 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -30 0 1 {name=l20 sig_type=std_logic lab=set}
-C {lab_pin.sym} 2280 0 0 0 {name=l21 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 2320 30 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2320 0 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {holds both nodes low through the common dip of the amplifier outputs} 2280 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l24 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 180 260 0 0 {name=l25 sig_type=std_logic lab=set}
-C {lab_pin.sym} 220 290 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 260 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l28 sig_type=std_logic lab=set}
-C {lab_pin.sym} 600 260 0 0 {name=l29 sig_type=std_logic lab=sae_n}
-C {lab_pin.sym} 640 290 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 260 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l32 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1020 260 0 0 {name=l33 sig_type=std_logic lab=sae_n}
-C {lab_pin.sym} 1060 290 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 260 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 230 0 1 {name=l36 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 1440 260 0 0 {name=l37 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1480 290 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 260 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 260 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 230 0 1 {name=l40 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 1860 260 0 0 {name=l41 sig_type=std_logic lab=state}
-C {lab_pin.sym} 1900 290 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 260 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 260 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 290 0 1 {name=l44 sig_type=std_logic lab=set_mid}
-C {lab_pin.sym} 2280 260 0 0 {name=l45 sig_type=std_logic lab=set}
-C {lab_pin.sym} 2320 230 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 260 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 550 0 1 {name=l48 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 180 520 0 0 {name=l49 sig_type=std_logic lab=state}
-C {lab_pin.sym} 220 490 0 1 {name=l50 sig_type=std_logic lab=set_mid}
-C {lab_pin.sym} 220 520 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 520 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 490 0 1 {name=l52 sig_type=std_logic lab=state}
-C {lab_pin.sym} 600 520 0 0 {name=l53 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 640 550 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 520 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 490 0 1 {name=l56 sig_type=std_logic lab=state}
-C {lab_pin.sym} 1020 520 0 0 {name=l57 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1060 550 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 520 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 490 0 1 {name=l60 sig_type=std_logic lab=state}
-C {lab_pin.sym} 1440 520 0 0 {name=l61 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 1480 550 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 520 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 520 0 0 {name=M16 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 550 0 1 {name=l64 sig_type=std_logic lab=clear_top}
-C {lab_pin.sym} 1860 520 0 0 {name=l65 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1900 490 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 520 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 520 0 0 {name=M17 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 550 0 1 {name=l68 sig_type=std_logic lab=clear_mid}
-C {lab_pin.sym} 2280 520 0 0 {name=l69 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 2320 490 0 1 {name=l70 sig_type=std_logic lab=clear_top}
-C {lab_pin.sym} 2320 520 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M18 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 810 0 1 {name=l72 sig_type=std_logic lab=state}
-C {lab_pin.sym} 180 780 0 0 {name=l73 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 220 750 0 1 {name=l74 sig_type=std_logic lab=clear_mid}
-C {lab_pin.sym} 220 780 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 750 0 1 {name=l76 sig_type=std_logic lab=dout_pre}
-C {lab_pin.sym} 600 780 0 0 {name=l77 sig_type=std_logic lab=state}
-C {lab_pin.sym} 640 810 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 780 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 810 0 1 {name=l80 sig_type=std_logic lab=dout_pre}
-C {lab_pin.sym} 1020 780 0 0 {name=l81 sig_type=std_logic lab=state}
-C {lab_pin.sym} 1060 750 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 780 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 780 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 750 0 1 {name=l84 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 1440 780 0 0 {name=l85 sig_type=std_logic lab=dout_pre}
-C {lab_pin.sym} 1480 810 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 780 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 780 0 0 {name=M22 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 810 0 1 {name=l88 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 1860 780 0 0 {name=l89 sig_type=std_logic lab=dout_pre}
-C {lab_pin.sym} 1900 750 0 1 {name=l90 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 780 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 780 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 750 0 1 {name=l92 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 2280 780 0 0 {name=l93 sig_type=std_logic lab=set}
-C {lab_pin.sym} 2320 810 0 1 {name=l94 sig_type=std_logic lab=ready_set}
-C {lab_pin.sym} 2320 780 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {taken from the latch state so that ready does not wait for the dout buffer} 2280 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1040 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1010 0 1 {name=l96 sig_type=std_logic lab=ready_set}
-C {lab_pin.sym} 180 1040 0 0 {name=l97 sig_type=std_logic lab=state}
-C {lab_pin.sym} 220 1070 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1040 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1040 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 1 {name=l100 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 600 1040 0 0 {name=l101 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 640 1070 0 1 {name=l102 sig_type=std_logic lab=ready_clear}
-C {lab_pin.sym} 640 1040 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1010 0 1 {name=l104 sig_type=std_logic lab=ready_clear}
-C {lab_pin.sym} 1020 1040 0 0 {name=l105 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 1060 1070 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1040 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1070 0 1 {name=l108 sig_type=std_logic lab=ready_top}
-C {lab_pin.sym} 1440 1040 0 0 {name=l109 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1480 1010 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 1040 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1040 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 1070 0 1 {name=l112 sig_type=std_logic lab=ready_top}
-C {lab_pin.sym} 1860 1040 0 0 {name=l113 sig_type=std_logic lab=state}
-C {lab_pin.sym} 1900 1010 0 1 {name=l114 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 1040 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1040 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 1070 0 1 {name=l116 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 2280 1040 0 0 {name=l117 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 2320 1010 0 1 {name=l118 sig_type=std_logic lab=ready_top}
-C {lab_pin.sym} 2320 1040 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1330 0 1 {name=l120 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 180 1300 0 0 {name=l121 sig_type=std_logic lab=state_n}
-C {lab_pin.sym} 220 1270 0 1 {name=l122 sig_type=std_logic lab=ready_top}
-C {lab_pin.sym} 220 1300 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1300 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 1270 0 1 {name=l124 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 600 1300 0 0 {name=l125 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 640 1330 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 1300 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1300 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1330 0 1 {name=l128 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 1020 1300 0 0 {name=l129 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 1060 1270 0 1 {name=l130 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1300 0 1 {name=l131 sig_type=std_logic lab=vdd}
+T {sae inverter,
+drives three gates} -1720 -220 0 0 0.2 0.2 {}
+T {M35 is off while sae is low so that
+the inputs leak through a stack} -850 -410 0 0 0.2 0.2 {}
+T {M3, M4 are pmos because the low amplifier output
+stops near 0.5 V; 1.5 um trips early and
+loads the amplifier output lightly} -850 -340 0 0 0.2 0.2 {}
+T {M5, M6 hold both
+nodes low through the
+common dip of the
+amplifier outputs} -1100 -110 0 0 0.2 0.2 {}
+T {M7, M8 pull set and clear low while sae is low} -1400 370 0 0 0.2 0.2 {}
+T {set side nor2, series
+pmos twice the nmos} -400 -420 0 0 0.2 0.2 {}
+T {clear side nor3 with rst, series
+pmos three times the nmos} -20 -420 0 0 0.2 0.2 {}
+T {dout inverter driven from state_n,
+one gate after the latch} 440 370 0 0 0.2 0.2 {}
+T {ready is taken from the latch state so that it does not wait
+for the dout buffer, series pmos twice the nmos} 880 370 0 0 0.2 0.2 {}
+T {ready inverter} 1400 370 0 0 0.2 0.2 {}
+N -1580 220 -1570 220 {lab=vss}
+N -1570 220 -1570 340 {lab=vss}
+N -1580 250 -1580 340 {lab=vss}
+N -1580 -60 -1570 -60 {lab=vdd}
+N -1570 -60 -1570 -440 {lab=vdd}
+N -1580 -90 -1580 -440 {lab=vdd}
+N -1620 -60 -1620 220 {lab=sae}
+N -1680 80 -1620 80 {lab=sae}
+N -1580 -30 -1580 190 {lab=sae_n}
+N -1580 80 -1520 80 {lab=sae_n}
+N -980 -300 -970 -300 {lab=vdd}
+N -970 -300 -970 -440 {lab=vdd}
+N -980 -330 -980 -440 {lab=vdd}
+N -1120 -180 -1110 -180 {lab=vdd}
+N -1110 -180 -1110 -440 {lab=vdd}
+N -880 -180 -870 -180 {lab=vdd}
+N -870 -180 -870 -440 {lab=vdd}
+N -1120 220 -1130 220 {lab=vss}
+N -1130 220 -1130 340 {lab=vss}
+N -1120 250 -1120 340 {lab=vss}
+N -880 220 -870 220 {lab=vss}
+N -870 220 -870 340 {lab=vss}
+N -880 250 -880 340 {lab=vss}
+N -1320 220 -1310 220 {lab=vss}
+N -1310 220 -1310 340 {lab=vss}
+N -1320 250 -1320 340 {lab=vss}
+N -700 220 -710 220 {lab=vss}
+N -710 220 -710 340 {lab=vss}
+N -700 250 -700 340 {lab=vss}
+N -1020 -300 -1040 -300 {lab=sae_n}
+N -1040 -300 -1040 -380 {lab=sae_n}
+N -980 -270 -980 -240 {lab=restore_top}
+N -1120 -240 -880 -240 {lab=restore_top}
+N -1120 -210 -1120 -240 {lab=restore_top}
+N -880 -210 -880 -240 {lab=restore_top}
+N -1220 -180 -1160 -180 {lab=sa_qb}
+N -980 -180 -920 -180 {lab=sa_q}
+N -1120 -150 -1120 190 {lab=set}
+N -880 -150 -880 190 {lab=clear}
+N -880 120 -1080 120 {lab=clear}
+N -1080 120 -1080 220 {lab=clear}
+N -1120 150 -920 150 {lab=set}
+N -920 150 -920 220 {lab=set}
+N -1320 190 -1320 150 {lab=set}
+N -1320 150 -1120 150 {lab=set}
+N -700 190 -700 120 {lab=clear}
+N -700 120 -880 120 {lab=clear}
+N -1400 220 -1360 220 {lab=sae_n}
+N -660 220 -630 220 {lab=sae_n}
+N -380 220 -370 220 {lab=vss}
+N -370 220 -370 340 {lab=vss}
+N -380 250 -380 340 {lab=vss}
+N -220 220 -210 220 {lab=vss}
+N -210 220 -210 340 {lab=vss}
+N -220 250 -220 340 {lab=vss}
+N -220 -300 -210 -300 {lab=vdd}
+N -210 -300 -210 -440 {lab=vdd}
+N -220 -330 -220 -440 {lab=vdd}
+N -220 -180 -210 -180 {lab=vdd}
+N -210 -180 -210 -300 {lab=vdd}
+N -220 -270 -220 -210 {lab=set_mid}
+N -220 -150 -220 190 {lab=state_n}
+N -380 190 -380 150 {lab=state_n}
+N -380 150 -220 150 {lab=state_n}
+N -260 -300 -420 -300 {lab=set}
+N -420 -300 -420 220 {lab=set}
+N -260 -180 -260 220 {lab=state}
+N 20 220 30 220 {lab=vss}
+N 30 220 30 340 {lab=vss}
+N 20 250 20 340 {lab=vss}
+N 140 220 150 220 {lab=vss}
+N 150 220 150 340 {lab=vss}
+N 140 250 140 340 {lab=vss}
+N 260 220 270 220 {lab=vss}
+N 270 220 270 340 {lab=vss}
+N 260 250 260 340 {lab=vss}
+N 260 -300 270 -300 {lab=vdd}
+N 270 -300 270 -440 {lab=vdd}
+N 260 -330 260 -440 {lab=vdd}
+N 260 -60 270 -60 {lab=vdd}
+N 270 -60 270 -300 {lab=vdd}
+N 260 -180 270 -180 {lab=vdd}
+N 260 -270 260 -210 {lab=clear_top}
+N 260 -150 260 -90 {lab=clear_mid}
+N 260 -30 260 190 {lab=state}
+N 20 190 20 150 {lab=state}
+N 20 150 260 150 {lab=state}
+N 140 190 140 150 {lab=state}
+N 220 -300 -20 -300 {lab=clear}
+N -20 -300 -20 220 {lab=clear}
+N 40 -180 220 -180 {lab=rst}
+N 100 -180 100 220 {lab=rst}
+N 220 -60 220 220 {lab=state_n}
+N 640 220 650 220 {lab=vss}
+N 650 220 650 340 {lab=vss}
+N 640 250 640 340 {lab=vss}
+N 640 -60 650 -60 {lab=vdd}
+N 650 -60 650 -440 {lab=vdd}
+N 640 -90 640 -440 {lab=vdd}
+N 540 40 600 40 {lab=state_n}
+N 600 -60 600 220 {lab=state_n}
+N 640 -30 640 190 {lab=dout}
+N 640 40 720 40 {lab=dout}
+N 980 -300 990 -300 {lab=vdd}
+N 990 -300 990 -440 {lab=vdd}
+N 980 -330 980 -440 {lab=vdd}
+N 1220 -300 1210 -300 {lab=vdd}
+N 1210 -300 1210 -440 {lab=vdd}
+N 1220 -330 1220 -440 {lab=vdd}
+N 980 220 990 220 {lab=vss}
+N 990 220 990 340 {lab=vss}
+N 980 250 980 340 {lab=vss}
+N 1220 220 1210 220 {lab=vss}
+N 1210 220 1210 340 {lab=vss}
+N 1220 250 1220 340 {lab=vss}
+N 1460 220 1470 220 {lab=vss}
+N 1470 220 1470 340 {lab=vss}
+N 1460 250 1460 340 {lab=vss}
+N 1460 -60 1470 -60 {lab=vdd}
+N 1470 -60 1470 -440 {lab=vdd}
+N 1460 -90 1460 -440 {lab=vdd}
+N 980 -160 990 -160 {lab=vdd}
+N 990 -160 990 -300 {lab=vdd}
+N 1220 -160 1210 -160 {lab=vdd}
+N 1210 -160 1210 -300 {lab=vdd}
+N 980 100 990 100 {lab=vss}
+N 990 100 990 220 {lab=vss}
+N 1220 100 1210 100 {lab=vss}
+N 1210 100 1210 220 {lab=vss}
+N 980 -270 980 -190 {lab=ready_top}
+N 1220 -270 1220 -190 {lab=ready_top}
+N 980 -240 1220 -240 {lab=ready_top}
+N 980 -130 980 -100 {lab=ready_n}
+N 980 -100 1220 -100 {lab=ready_n}
+N 1220 -100 1220 -130 {lab=ready_n}
+N 980 -100 980 70 {lab=ready_n}
+N 1220 -100 1220 70 {lab=ready_n}
+N 980 130 980 190 {lab=ready_set}
+N 1220 130 1220 190 {lab=ready_clear}
+N 1220 40 1420 40 {lab=ready_n}
+N 1420 -60 1420 220 {lab=ready_n}
+N 1460 -30 1460 190 {lab=ready}
+N 1460 40 1520 40 {lab=ready}
+N 940 -300 900 -300 {lab=set}
+N 940 -160 900 -160 {lab=clear}
+N 940 100 900 100 {lab=set}
+N 940 220 900 220 {lab=state}
+N 1260 -300 1300 -300 {lab=state}
+N 1260 -160 1300 -160 {lab=state_n}
+N 1260 100 1300 100 {lab=clear}
+N 1260 220 1300 220 {lab=state_n}
+N -1700 -440 1470 -440 {lab=vdd}
+N -1700 340 1470 340 {lab=vss}
+C {ipin.sym} -980 -180 0 0 {name=p0 lab=sa_q}
+C {ipin.sym} -1220 -180 0 0 {name=p1 lab=sa_qb}
+C {ipin.sym} -1680 80 0 0 {name=p2 lab=sae}
+C {ipin.sym} 40 -180 0 0 {name=p3 lab=rst}
+C {opin.sym} 720 40 0 0 {name=p4 lab=dout}
+C {opin.sym} 1520 40 0 0 {name=p5 lab=ready}
+C {iopin.sym} -1700 -440 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -1700 340 0 1 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 220 0 0 {name=M1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1600 -60 0 0 {name=M2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=M35
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -180 0 0 {name=M3
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -180 0 0 {name=M4
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 220 0 1 {name=M5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 220 0 0 {name=M6
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1340 220 0 0 {name=M7
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -680 220 0 1 {name=M8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M9
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 220 0 0 {name=M10
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=M11
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -180 0 0 {name=M12
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M13
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 220 0 0 {name=M14
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 220 0 0 {name=M15
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=M16
+l=0.13u
+w=0.9u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -180 0 0 {name=M17
+l=0.13u
+w=0.9u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=M18
+l=0.13u
+w=0.9u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=M21
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -60 0 0 {name=M22
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M25
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=M26
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 1 {name=M27
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 220 0 1 {name=M28
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=M29
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 1 {name=M30
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -160 0 0 {name=M31
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 1 {name=M32
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 220 0 0 {name=M33
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -60 0 0 {name=M34
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1520 80 0 1 {name=l1 sig_type=std_logic lab=sae_n}
+C {lab_pin.sym} -1040 -380 0 0 {name=l2 sig_type=std_logic lab=sae_n}
+C {lab_wire.sym} -900 -240 0 0 {name=l3 sig_type=std_logic lab=restore_top}
+C {lab_pin.sym} -1400 220 0 0 {name=l4 sig_type=std_logic lab=sae_n}
+C {lab_pin.sym} -630 220 0 1 {name=l5 sig_type=std_logic lab=sae_n}
+C {lab_wire.sym} -1120 40 0 0 {name=l6 sig_type=std_logic lab=set}
+C {lab_wire.sym} -880 40 0 0 {name=l7 sig_type=std_logic lab=clear}
+C {lab_wire.sym} -220 -240 0 0 {name=l8 sig_type=std_logic lab=set_mid}
+C {lab_wire.sym} -420 40 0 0 {name=l9 sig_type=std_logic lab=set}
+C {lab_wire.sym} -260 40 0 0 {name=l10 sig_type=std_logic lab=state}
+C {lab_wire.sym} -220 0 0 0 {name=l11 sig_type=std_logic lab=state_n}
+C {lab_wire.sym} 260 -240 0 0 {name=l12 sig_type=std_logic lab=clear_top}
+C {lab_wire.sym} 260 -120 0 0 {name=l13 sig_type=std_logic lab=clear_mid}
+C {lab_wire.sym} -20 40 0 0 {name=l14 sig_type=std_logic lab=clear}
+C {lab_wire.sym} 220 40 0 0 {name=l15 sig_type=std_logic lab=state_n}
+C {lab_wire.sym} 260 40 0 0 {name=l17 sig_type=std_logic lab=state}
+C {lab_wire.sym} 540 40 0 0 {name=l16 sig_type=std_logic lab=state_n}
+C {lab_wire.sym} 1100 -240 0 0 {name=l18 sig_type=std_logic lab=ready_top}
+C {lab_wire.sym} 980 160 0 0 {name=l19 sig_type=std_logic lab=ready_set}
+C {lab_wire.sym} 1220 160 0 0 {name=l20 sig_type=std_logic lab=ready_clear}
+C {lab_wire.sym} 1340 40 0 0 {name=l21 sig_type=std_logic lab=ready_n}
+C {lab_pin.sym} 900 -300 0 0 {name=l22 sig_type=std_logic lab=set}
+C {lab_pin.sym} 900 -160 0 0 {name=l23 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 900 100 0 0 {name=l24 sig_type=std_logic lab=set}
+C {lab_pin.sym} 900 220 0 0 {name=l25 sig_type=std_logic lab=state}
+C {lab_pin.sym} 1300 -300 0 1 {name=l26 sig_type=std_logic lab=state}
+C {lab_pin.sym} 1300 -160 0 1 {name=l27 sig_type=std_logic lab=state_n}
+C {lab_pin.sym} 1300 100 0 1 {name=l28 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 1300 220 0 1 {name=l29 sig_type=std_logic lab=state_n}

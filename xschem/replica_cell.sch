@@ -1,60 +1,112 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {replica_cell, typed out by xschem/mksch.py from xschem/src/replica_cell.spice} 0 -220 0 0 0.4 0.4 {}
-C {iopin.sym} -300 0 0 0 {name=p0 lab=bl}
-C {iopin.sym} -300 40 0 0 {name=p1 lab=blb}
-C {ipin.sym} -300 80 0 0 {name=p2 lab=wl}
-C {iopin.sym} -300 120 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 160 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mpd0 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l0 sig_type=std_logic lab=q}
-C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 30 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {pull-down, holds q at 0} 180 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=Mpd1 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 -30 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 0 0 0 {name=l5 sig_type=std_logic lab=q}
-C {lab_pin.sym} 640 30 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 0 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {pull-down} 600 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=Max0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l8 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1020 0 0 0 {name=l9 sig_type=std_logic lab=wl}
-C {lab_pin.sym} 1060 30 0 1 {name=l10 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1060 0 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {access} 1020 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=Max1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -30 0 1 {name=l12 sig_type=std_logic lab=blb}
-C {lab_pin.sym} 1440 0 0 0 {name=l13 sig_type=std_logic lab=wl}
-C {lab_pin.sym} 1480 30 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 0 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {access} 1440 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=Mpu0 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 30 0 1 {name=l16 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1860 0 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {pull-up} 1860 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=Mpu1 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 30 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 0 0 0 {name=l21 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2320 -30 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {pull-up} 2280 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 200 260 0 0 {name=Cbl model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 200 230 0 0 {name=l24 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 200 290 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {2 um of bitline} 180 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 620 260 0 0 {name=Cblb model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l26 sig_type=std_logic lab=blb}
-C {lab_pin.sym} 620 290 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {2 um of bitline} 600 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 260 0 0 {name=Cwl model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1040 230 0 0 {name=l28 sig_type=std_logic lab=wl}
-C {lab_pin.sym} 1040 290 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {2.5 um of wordline} 1020 310 0 0 0.18 0.18 {}
+T {pull-ups as in the
+bit cell} -40 -200 0 0 0.2 0.2 {}
+T {pull-downs as in the
+bit cell, Mpd0 holds q at 0} -70 140 0 0 0.2 0.2 {}
+T {access as in
+the bit cell} -350 -170 0 0 0.2 0.2 {}
+T {access as in
+the bit cell} 280 -170 0 0 0.2 0.2 {}
+T {2.5 um of wordline} -560 -140 0 0 0.2 0.2 {}
+T {2 um of bitline} -410 120 0 0 0.2 0.2 {}
+T {2 um of bitline} 340 120 0 0 0.2 0.2 {}
+T {the bit cell with qb tied to vdd, so q reads 0 through the same access and pull-down} -340 280 0 0 0.2 0.2 {}
+N -460 -280 260 -280 {lab=wl}
+N -260 -280 -260 -40 {lab=wl}
+N 260 -280 260 -40 {lab=wl}
+N -420 -280 -420 -230 {lab=wl}
+N -160 -240 130 -240 {lab=vdd}
+N -120 -240 -120 -130 {lab=vdd}
+N -130 -240 -130 -100 {lab=vdd}
+N -130 -100 -120 -100 {lab=vdd}
+N 120 -240 120 -130 {lab=vdd}
+N 130 -240 130 -100 {lab=vdd}
+N 120 -100 130 -100 {lab=vdd}
+N -80 -100 -60 -100 {lab=vdd}
+N -60 -100 -60 -240 {lab=vdd}
+N -80 -100 -80 100 {lab=vdd}
+N 120 -70 120 70 {lab=vdd}
+N 120 30 -80 30 {lab=vdd}
+N 230 0 120 0 {lab=vdd}
+N -120 -70 -120 70 {lab=q}
+N 80 -100 80 100 {lab=q}
+N -120 -30 80 -30 {lab=q}
+N -230 0 -120 0 {lab=q}
+N -290 0 -360 0 {lab=bl}
+N -320 0 -320 50 {lab=bl}
+N 290 0 360 0 {lab=blb}
+N 320 0 320 50 {lab=blb}
+N -260 0 -260 240 {lab=vss}
+N 260 0 260 240 {lab=vss}
+N -120 130 -120 240 {lab=vss}
+N -130 100 -130 240 {lab=vss}
+N -130 100 -120 100 {lab=vss}
+N 120 130 120 240 {lab=vss}
+N 130 100 130 240 {lab=vss}
+N 120 100 130 100 {lab=vss}
+N -420 -170 -420 240 {lab=vss}
+N -320 110 -320 240 {lab=vss}
+N 320 110 320 240 {lab=vss}
+N -460 240 320 240 {lab=vss}
+C {iopin.sym} -360 0 0 1 {name=p0 lab=bl}
+C {iopin.sym} 360 0 0 0 {name=p1 lab=blb}
+C {ipin.sym} -460 -280 0 0 {name=p2 lab=wl}
+C {iopin.sym} -160 -240 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -460 240 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 1 {name=Mpd0
+l=0.13u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=Mpd1
+l=0.13u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -20 3 1 {name=Max0
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -20 1 0 {name=Max1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -100 0 1 {name=Mpu0
+l=0.4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=Mpu1
+l=0.4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} -320 80 0 1 {name=Cbl model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 80 0 0 {name=Cblb model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -420 -200 0 1 {name=Cwl model=cparasitic C=0.5f spiceprefix=X}
+C {lab_wire.sym} -170 0 0 0 {name=l1 sig_type=std_logic lab=q}

@@ -114,8 +114,8 @@ XMSPY sae_n pending vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; ends sae at completion
 XMSND sae_n done sae_a vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
 XMSNY sae_a pending sae_b vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
 XMSNW sae_b we_n vss vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
-XMSAEP sae sae_n vdd vdd sg13_lv_pmos w=5u l=0.18u ; 16 tails, 16 latches and the wire, long for leakage
-XMSAEN sae sae_n vss vss sg13_lv_nmos w=2u l=0.13u ; 16 tails, 16 latches and the wire
+XMSAEP sae sae_n vdd vdd sg13_lv_pmos w=3u l=0.18u ; 16 tails, 16 latches and the wire, long for leakage
+XMSAEN sae sae_n vss vss sg13_lv_nmos w=1.2u l=0.13u ; 16 tails, 16 latches and the wire
 
 * replica wordline low detector
 * A schmitt trigger trips lower than any inverter of these devices (near 0.3 V at
@@ -145,8 +145,8 @@ XMPNA pch act pch_m vss sg13_lv_nmos w=1u l=0.13u ; act arrives last, nearest th
 XMPNH pch rwl_high pch_m vss sg13_lv_nmos w=0.5u l=0.13u ; logic gate
 XMPNS pch_m restart_n pch_r vss sg13_lv_nmos w=1u l=0.13u ; three deep stack releases precharge
 XMPNR pch_r rst_n vss vss sg13_lv_nmos w=1u l=0.13u ; three deep stack releases precharge
-XMPCHP pch_n pch vdd vdd sg13_lv_pmos w=4.8u l=0.25u ; 51 precharge gates and the wire, long for leakage
-XMPCHN pch_n pch vss vss sg13_lv_nmos w=2u l=0.13u ; 51 precharge gates and the wire
+XMPCHP pch_n pch vdd vdd sg13_lv_pmos w=3u l=0.25u ; 51 precharge gates and the wire, long for leakage
+XMPCHN pch_n pch vss vss sg13_lv_nmos w=1.2u l=0.13u ; 51 precharge gates and the wire
 
 * control line wires
 XCWLE wl_en vss cparasitic C=7f ; about 35 um of metal2 along 17 rows

@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists schematics sequencer clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 

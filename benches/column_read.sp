@@ -47,13 +47,13 @@ xreplica wl_en pch_n rbl rwl vdd 0 replica_column
 xtiming act we_q rst rbl rwl ready vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl_en pch_n sae wen vdd 0 timing_control
 
-* the other 15 columns' gates on sae, pch_n, wen and wl_en, taken from the schematic cells' gate areas
-xsaeload sae 0 cparasitic c=20f
-xpchload pch_n 0 cparasitic c=15f
-xwenload wen 0 cparasitic c=8f
-xwlenload wl_en 0 cparasitic c=16f
+* the other 15 columns on sae, pch_n, wen and wl_en: gate area at about 9 fF/um2 plus each column's extracted wire
+xsaeload sae 0 cparasitic c=64f
+xpchload pch_n 0 cparasitic c=25f
+xwenload wen 0 cparasitic c=28f
+xwlenload wl_en 0 cparasitic c=24f
 
-.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+.ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0
 
 .control
 save v(vdd) v(act) v(wl15) v(sae) v(dout) v(xcolumn.bl) v(xcolumn.blb) v(xlatch.set) v(xlatch.clear)

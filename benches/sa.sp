@@ -4,6 +4,11 @@ Korvel sense amplifier: headroom, steering and common-mode rejection
 .param bl1 = {vdd} blb1 = {vdd} bl2 = {vdd} blb2 = {vdd}
 .param sae_width = 5n
 
+* pair gm mismatch, one sigma at tt: threshold sqrt(2) x 3.9 mV um / sqrt(0.6 um2) = 7.1 mV
+* over 2 I_D/gm = 101 mV, with current factor sqrt(2) x 0.5% um / sqrt(0.6 um2) = 0.9% in quadrature
+.param gm_mismatch = 0.071
+.csparam gm_mismatch = {gm_mismatch}
+
 vdd vdd 0 {vdd}
 vcell vdd_cell 0 {vdd}
 
@@ -56,7 +61,40 @@ let split_mv = 1e3 * $split
 let input_high_v = $supply
 let input_low_v = $supply - $split
 let inputs_in_rails = (input_low_v gt 0) and (input_high_v le $supply)
-print i_ss_ua vov_pair_mv gm_ratio r_ss_kohm vth_n_mv vgs_p_mv headroom_mv loop_gain split_mv input_high_v input_low_v inputs_in_rails
+let cmrr_hand_db = 20 * log10((2 * gm_n * 1e3 * r_ss_kohm + 1) / gm_mismatch)
+print i_ss_ua vov_pair_mv gm_ratio r_ss_kohm vth_n_mv vgs_p_mv headroom_mv loop_gain split_mv input_high_v input_low_v inputs_in_rails cmrr_hand_db
+
+* pair mismatch through the kit's current factor, split evenly and scaled once so that
+* gm2 - gm1 at the mismatched balance point is gm_mismatch of their mean
+let factor_1 = @n.xdut.xm1.nsg13_lv_nmos[factuo]
+let factor_2 = @n.xdut.xm2.nsg13_lv_nmos[factuo]
+set factor_1 = "$&factor_1"
+set factor_2 = "$&factor_2"
+alter @n.xdut.xm1.nsg13_lv_nmos[factuo] = $factor_1 * (1 - gm_mismatch / 2)
+alter @n.xdut.xm2.nsg13_lv_nmos[factuo] = $factor_2 * (1 + gm_mismatch / 2)
+op
+let gm_1 = @n.xdut.xm1.nsg13_lv_nmos[gm]
+let gm_2 = @n.xdut.xm2.nsg13_lv_nmos[gm]
+let factor_split = gm_mismatch^2 * (gm_1 + gm_2) / (2 * (gm_2 - gm_1))
+let weak_factor = $factor_1 * (1 - factor_split / 2)
+let strong_factor = $factor_2 * (1 + factor_split / 2)
+set weak_factor = "$&weak_factor"
+set strong_factor = "$&strong_factor"
+
+* small-signal at the same balance point, common mode then differential; the point is unstable,
+* so each gain alone only says how it moves, but both share the load and their ratio is the pair's
+alter @n.xdut.xm1.nsg13_lv_nmos[factuo] = $weak_factor
+alter @n.xdut.xm2.nsg13_lv_nmos[factuo] = $strong_factor
+alter @vbl[acmag] = 1
+alter @vblb[acmag] = 1
+ac lin 1 1k 1k
+let a_cm_dm = mag(v(sa_q) - v(sa_qb))
+set a_cm_dm = "$&a_cm_dm"
+alter @vblb[acphase] = 180
+ac lin 1 1k 1k
+let a_dm_ss = real(v(sa_q) - v(sa_qb)) / 2
+let cmrr_ss_db = 20 * log10(abs(a_dm_ss) / $a_cm_dm)
+print a_dm_ss cmrr_ss_db
 
 * steering: read with bl high, then with blb high
 let low = $supply - $split
@@ -96,7 +134,9 @@ let split_sae_to_dout_ns = 1e9 * (dout_rise - sae_first)
 let ready_margin_ps = 1e12 * min(ready_first - state_rise, ready_second - state_fall)
 print steer_pct decision_errors split_sae_to_dout_ns ready_margin_ps
 
-* common-mode rejection: the same small imbalance twice, the second time with both inputs stepped down
+* common-mode rejection in the transient, the same imbalance at two common-mode levels with the
+* pair mismatched; each level is the first read after the reset, because a read that follows
+* another starts with the common source lower and so decides sooner
 set imbalance = 0.012
 set step = 0.05
 let a = $supply - $imbalance
@@ -110,26 +150,40 @@ alterparam blb1 = $a
 alterparam bl2 = $b
 alterparam blb2 = $c
 reset
+alter @n.xdut.xm1.nsg13_lv_nmos[factuo] = $weak_factor
+alter @n.xdut.xm2.nsg13_lv_nmos[factuo] = $strong_factor
 save v(sa_q) v(sa_qb) v(sae) v(dout) v(xlatch.clear)
 tran 2p 15.5n
 let half = 0.5 * $supply
 let difference = v(sa_q) - v(sa_qb)
 meas tran sae_first when v(sae) = half rise=1
-meas tran sae_second when v(sae) = half rise=2
 let sense_first = sae_first + $window
-let sense_second = sae_second + $window
 meas tran diff_first find difference at=$&sense_first
-meas tran diff_second find difference at=$&sense_second
-let a_dm = diff_first / $imbalance
-let a_cm_dm = (diff_second - diff_first) / $step
-let cmrr_db = 20 * log10(abs(a_dm / a_cm_dm))
+set diff_first = "$&diff_first"
 
 * small-input read: the losing side of the restoring stage must stay low through the common dip
 meas tran high_side_min_v min v(sa_q) from=2n to=7n
 meas tran losing_side_max_v max v(xlatch.clear) from=2n to=7n
 meas tran dout_small find v(dout) at=14.5n
 let small_errors = dout_small lt half
-print cmrr_db small_errors
+print small_errors
+
+alterparam bl1 = $b
+alterparam blb1 = $c
+reset
+alter @n.xdut.xm1.nsg13_lv_nmos[factuo] = $weak_factor
+alter @n.xdut.xm2.nsg13_lv_nmos[factuo] = $strong_factor
+save v(sa_q) v(sa_qb) v(sae)
+tran 2p 4n
+let half = 0.5 * $supply
+let difference = v(sa_q) - v(sa_qb)
+meas tran sae_low when v(sae) = half rise=1
+let sense_low = sae_low + $window
+meas tran diff_low find difference at=$&sense_low
+let a_dm = $diff_first / $imbalance
+let a_cm_dm = (diff_low - $diff_first) / $step
+let cmrr_db = 20 * log10(abs(a_dm / a_cm_dm))
+print cmrr_db
 
 * full-swing reads as in the macro, bl at vdd and blb near 0.1 v, then the reverse
 set bottom = 0.1

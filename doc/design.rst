@@ -38,9 +38,9 @@ Cycle
    * - act rises
      - precharge turns off at once: ``pch_n = (act or rwl_high) and not rst and not (complete and rwl_low)``
    * - address settles
-     - ``wl_en = go and go_delayed and (not done or we_q)``, where ``go = act and not rst`` through a NOR matched to the predecoder and ``go_delayed`` follows it through two more gates, so wl_en rises after the address has settled and falls with act
+     - ``wl_en = go and (not done or we_q)``, where ``go = act and not rst`` through an inverter and a NOR matched to the predecoder; act reaches ``go`` one gate (the sequencer's XOR) after the address registers reach the predecoder, and ``wl_en`` is two gates later again, so the predecoded lines have settled when the row driver is enabled
    * - replica bitline falls past the detector
-     - ``done`` is latched until act falls; in reads it ends ``wl_en`` and raises ``sae``
+     - the detector output raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); ``done`` is latched from it until act falls and ends ``wl_en`` in reads
    * - all 16 output latches report ready
      - ``complete`` is latched until act falls and ends ``sae``
    * - replica wordline seen below the Schmitt detector's trip point
@@ -48,7 +48,7 @@ Cycle
    * - act falls
      - in writes ``wl_en`` and ``wen`` fall, and precharge restarts once the replica wordline is seen low; both latches clear
 
-In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
+``sae`` is taken from the detector and not from ``done``, two gates earlier. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
 
 Replica column
 --------------
@@ -59,6 +59,34 @@ Output latch and completion
 ---------------------------
 
 The sense amplifier's low output stops near the pair's common source (about 0.5 V at tt), so the output latch starts with a rail-to-rail restoring stage (PMOS inputs on sa_q and sa_qb, cross-coupled NMOS load, reset while sae is low). A NOR set-reset latch with rst follows, then the dout buffer. Each latch raises ``ready`` once it holds the amplifier's decision, and the timing control ANDs the 16 ready signals. No dummy amplifier ends sae, so a column with a large offset is waited for.
+
+Supplies and the drawn column
+-----------------------------
+
+The assembly ``korvel`` has one supply port for each block group: ``vdd_sequencer``, ``vdd_row`` (predecoders and wordline drivers), ``vdd_timing`` (timing control and replica column), ``vdd_cell``, ``vdd_pch`` and ``vdd_sa`` (the three supplies of each column: bit cells, precharge and equalizer, sense amplifier and write driver) and ``vdd_latch``. The energy and standby benches feed each from its own source and print its share; every other bench joins them at one supply.
+
+The column is drawn in Magic by ``layout/column.tcl`` (``make layout``) and every whole-macro bench simulates its extracted netlist (capacitance only) in all 16 places. The bit cell is 4.98 by 1.495 um, so the column is 4.98 um wide and 43.6 um tall (217 um2). The schematic cells inside it carry no estimated wire loads, since the extraction carries the real ones. The replica cells and the one-column read bench carry the extracted figures as estimates.
+
+.. list-table:: Extracted wiring of one column against the first build's estimates
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - estimate of the first build
+   * - bl, blb
+     - 6.57 fF and 6.53 fF (0.41 fF a cell)
+     - 8 fF (0.5 fF a cell)
+   * - each wordline, across one column
+     - 1.35 fF
+     - 0.5 fF
+   * - sae, across one column
+     - 1.17 fF (18.7 fF for 16 columns)
+     - 0.5 fF (8 fF for 16 columns)
+   * - pch_n, wen, din
+     - 1.02 fF, 0.95 fF, 0.94 fF
+     - 0.5 fF, 0.5 fF, 1 fF
+
+These figures come from ``signoff extract signoff/column.toml column`` on the layout as drawn. The wordline and ``sae`` carry more wire than estimated, because the metal3 wordline runs over the whole cell width and ``sae`` crosses the amplifier's full width.
 
 Departures from the plan
 ------------------------

@@ -106,17 +106,63 @@ The last hand term comes from the reverse short-channel effect, which makes VTH,
 Common-mode rejection
 ~~~~~~~~~~~~~~~~~~~~~
 
-Both bitlines droop together during a read by leakage, coupling and half the split. A gm mismatch turns the droop into a differential output (CMOS Differential Amplifiers, Common-Mode Response with asymmetric R_D)::
+Both bitlines droop together during a read by leakage, coupling and half the split. A gm mismatch in the pair turns the droop into a differential output (CMOS Differential Amplifiers, the gm-mismatch slides under Common-Mode Response with asymmetric R_D)::
 
     A_CM-DM = (gm1 - gm2) R / ((gm1 + gm2) R_SS + 1)
 
-With A_DM = gm R the ratio is (CMOS Differential Amplifiers, Common-Mode Rejection Ratio (CMRR) Definitions)::
+With A_DM = gm R the load R drops out of the ratio (CMOS Differential Amplifiers, Common-Mode Rejection Ratio (CMRR) Definitions)::
 
-    CMRR = |A_DM / A_CM-DM| = gm ((gm1 + gm2) R_SS + 1) / (gm1 - gm2)
+    CMRR = |A_DM / A_CM-DM| = ((gm1 + gm2) R_SS + 1) / ((gm1 - gm2) / gm)
 
-The nominal circuit is symmetric, so the testbench creates the gm difference with an input imbalance of 12 mV, the offset limit. In the square law gm1 - gm2 = gm dVin / Vov, so the hand figure is Vov (2 gm R_SS + 1) / dVin. At tt (Vov = 0.1 V, gm = 0.15 mS, R_SS = 192 kohm from the tail's simulated gds) this gives 490, or 54 dB.
+The ``sa`` testbench prints the rejection three ways, and all three use one gm mismatch, ``gm_mismatch`` = 7.1%. It is one sigma of the pair's threshold difference (sqrt(2) x 3.9 mV um / sqrt(0.6 um2) = 7.1 mV) divided by 2 I_D/gm at tt (101 mV), combined in quadrature with the current-factor difference of 0.9%. The W and L terms of the offset budget are left out. In the small-signal and transient runs the mismatch is set with ``alter`` on the kit's current factor (``factuo``) of XM1 and XM2 inside the unchanged ``sense_amp`` instance. The factor is split evenly between the two devices and scaled once, so that their simulated gm at the mismatched balance point differ by exactly 7.1% of the mean (a split of 5.9% at tt). XM1, on ``bl``, is the weaker device, so the mismatch works against the testbench's 12 mV read.
 
-The testbench reads the same 12 mV imbalance twice, the second time with both inputs 50 mV lower, and compares the differential output at the same delay after ``sae`` (the delay at which a fully steered output falls by 10%). It measures about 17 dB at tt. The hand figure is an upper bound because it uses the tail's static resistance. During the first few hundred picoseconds after ``sae`` the common source is still settling, and its capacitance rather than R_SS sets the impedance that the common-mode step sees, as the same section of the lecture notes points out for fast common-mode signals. How much of the gap this accounts for has not been quantified. At 20 dB a 50 mV droop acts as 5 mV of differential input for an input near the offset limit.
+.. list-table:: Common-mode rejection in dB, schematic
+   :header-rows: 1
+
+   * - corner
+     - cmrr_hand_db
+     - cmrr_ss_db
+     - cmrr_db
+   * - tt, 1.2 V, 27 C
+     - 58.3
+     - 45.3
+     - 40.3
+   * - tt, 0 C
+     - 58.9
+     - 45.0
+     - 40.5
+   * - tt, 70 C
+     - 57.6
+     - 45.9
+     - 40.2
+   * - slow, 1.08 V, 0 C
+     - 59.0
+     - 43.2
+     - 36.8
+   * - slow, 70 C
+     - 57.5
+     - 44.5
+     - 36.6
+   * - fs, 1.08 V, 70 C
+     - 54.3
+     - 30.7
+     - 37.9
+   * - fs, 0 C
+     - 54.6
+     - 28.8
+     - 37.7
+
+The figures were made on the schematic by ``signoff sim signoff/korvel.toml sa --corner tt -j 2`` and the same command with ``--corner slow,fs``, which also runs each corner at 0 and 70 C. At tt they are 58.3 dB by hand, 45.3 dB small-signal and 40.3 dB in the transient. The fast and sf corners were not run.
+
+``cmrr_hand_db`` is the formula with gm of a pair device (184 uS at tt) and R_SS = 1/gds of the tail (156 kohm), both from the operating point with ``sae`` high and both inputs at VDD.
+
+``cmrr_ss_db`` comes from an ``.ac`` at 1 kHz at the balance point of the mismatched amplifier, with both bitline sources driven in phase for A_CM-DM and in antiphase for A_DM. The balance point is unstable, since the loop gain there is 4.8, and A_DM comes out as -1.25, which is gm / (gds,N + gds,P - gm,P) from the operating point. The balance point moves against the input instead of the output growing with it, so neither gain alone describes a decision. Both differential currents reach the outputs through the same negative load, however, so their ratio depends on the pair and the tail alone and the ``.ac`` gives it directly. A linear nodal calculation from the gm, gmb and gds of all four devices and the tail at that operating point reproduces it to 0.01 dB.
+
+The formula's small-signal model has neither body effect nor output conductance in the pair, so the common source follows the inputs to within 1/(2 gm R_SS + 1), or 1.7%. In the ``.ac`` it follows by only 0.78. At balance the drain of each pair device sits 106 mV above its source, the pair's gds is 32 uS against a gm of 184 uS, and gds and the body effect (gmb of 17 uS) carry the common-mode current in place of R_SS. The gate-source voltage of each device therefore moves by 22% of the common-mode step, and its gmb and gds terms nearly cancel the gm term. The mismatch also moves the balance point, by 3.7 mV between the two drains, and this close to the edge of saturation gds depends strongly on the drain voltage. The gds of the two devices then differ by only 3.4% while their gm differ by 7.1%, and the differential current left over sets ``cmrr_ss_db``. With gds mismatched by the same 7.1% as gm, the same linear calculation gives 70.7 dB. At fs and 0 C the drain sits only 50 mV above the source (4.5 mV of headroom), gds is about 0.57 gm, its mismatch has the opposite sign to that of gm, and the figure falls to 28.8 dB.
+
+``cmrr_db`` reads the same 12 mV imbalance at two common-mode levels, VDD and 50 mV lower, each as the first read after the testbench's reset, and compares the output difference at the same delay after ``sae`` (the delay at which a fully steered output falls by 10%, 0.34 ns at tt). A_DM is that difference over 12 mV and A_CM-DM its change over 50 mV. At tt the lower inputs reduce the difference at that moment by 4.0%, from 6.87 mV to 6.59 mV. The figure therefore measures how the gain of the regenerating amplifier at a fixed decision time depends on the common mode, and hardly depends on gm mismatch. In copies of the testbench run at tt it was 39.4 dB without the mismatch and 38.9 dB with the mismatch reversed, while a 6 mV and a 24 mV imbalance gave 48.6 dB and 33.4 dB. During that window the outputs are still near 1.13 V and each pair device has about 0.45 V from drain to source, four times as much as at the balance point, far from the edge of saturation where the small-signal figure loses its rejection. Referred to the input, a 50 mV droop during a 12 mV read acts as about 0.5 mV of differential input at tt.
+
+The first build's 17 dB came from an earlier form of this transient, which compared the first read with a second read 7.5 ns later at the lower level (16.4 dB with the present sizes at tt). That figure measured the history of the common source rather than the common mode. With ``sae`` low for only 2.4 ns between the reads, the common source started the second read at 0.89 V instead of 1.11 V and the pair conducted sooner. Repeated without any common-mode step and without mismatch, the same 12 mV read gave 8.94 mV at the sense time the first time and 14.77 mV the second.
 
 Output latch
 ------------
@@ -155,7 +201,7 @@ Testbenches
 
 Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) into 20 fF, drive ``sae`` and ``rst`` through ``sg13g2_buf_2`` from sources with 100 ps edges, and load ``dout`` with an ``sg13g2_dfrbp_1`` D input and 10 fF.
 
-``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. Each decision is checked on ``dout`` after ``sae`` has fallen, so the latch must hold it, and ``ready_margin_ps`` is the time from the latch node switching (``state`` or ``state_n``) to ``ready`` rising, worst of both reads. A third transient reads a 12 mV imbalance at two common-mode levels for ``cmrr_db`` and checks that ``dout`` is correct for that small input. A fourth reads a full-swing input as in the macro (bl at VDD and blb settling to 0.1 V, then the reverse) with ``sae`` high for 3 ns, and prints the worse of the two directions as ``sae_to_ready_ns`` and ``sae_to_dout_ns``. The last run repeats it with ``sae`` held 0.5 ns past that ``ready``, as the timing control would hold it, and prints ``decision_fj``, the energy drawn from vdd by the amplifier and latch (the ``dout`` load included) over the second read, less the standby current. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 14 steps (8 uV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
+``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. Each decision is checked on ``dout`` after ``sae`` has fallen, so the latch must hold it, and ``ready_margin_ps`` is the time from the latch node switching (``state`` or ``state_n``) to ``ready`` rising, worst of both reads. Before the transients, ``cmrr_hand_db`` is taken from the balance point and an ``.ac`` of the mismatched amplifier gives ``cmrr_ss_db``. A third transient, with the pair mismatched, reads a 12 mV imbalance at VDD and then 50 mV lower and checks that ``dout`` is correct for that small input, and a short fourth one repeats the first read at the lower level for ``cmrr_db``. The next reads a full-swing input as in the macro (bl at VDD and blb settling to 0.1 V, then the reverse) with ``sae`` high for 3 ns, and prints the worse of the two directions as ``sae_to_ready_ns`` and ``sae_to_dout_ns``. The last run repeats it with ``sae`` held 0.5 ns past that ``ready``, as the timing control would hold it, and prints ``decision_fj``, the energy drawn from vdd by the amplifier and latch (the ``dout`` load included) over the second read, less the standby current. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 14 steps (8 uV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
 
 .. list-table:: sa testbench figures
    :header-rows: 1
@@ -220,12 +266,6 @@ Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) in
      - 99.14
      - 99.21
      - 99.13
-   * - cmrr_db
-     - 17.0
-     - 19.1
-     - 12.6
-     - 24.2
-     - 14.2
    * - split_sae_to_dout_ns
      - 1.66
      - 2.06
@@ -271,6 +311,6 @@ The amplifier is still slower than the access budget allows (0.6 ns for ``sae`` 
 
 The energy of one decision, amplifier and latch with the ``dout`` load, is 81 fJ at tt with ``sae`` held 0.5 ns past ``ready``, against 94 fJ with the previous sizing under the same conditions. Most of it is the tail current while ``sae`` is high, so the saving in the macro depends on how quickly the timing control drops ``sae`` after the last ``ready``.
 
-The common-mode rejection measured in the transient is about 37 dB below the static hand figure, and the gap is not yet accounted for.
+At fs and 0 C, where the headroom is 4.5 mV, the small-signal common-mode rejection at balance is 28.8 dB, so a 50 mV droop moves the balance point as far as 1.8 mV of differential input would. The transient figure at the same corner is 37.7 dB.
 
 Standby leakage is above its share. A transient at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low and both inputs at vdd gives 14.4 nA per column for the amplifier and latch, against 17.7 nA with the previous sizing. The stack on the restoring inputs removes their leakage almost completely (0.7 nA left), and most of the rest is spread over the static gates of the latch. Lengthening those gates to 0.2 um saved less than 1 nA per column and cost about 0.2 ns, so it was not done. Sixteen columns draw 0.23 uA, against 0.15 uA for the whole column periphery in the standby budget.

@@ -11,7 +11,7 @@ def cards(inverse, array):
         for row in range(16):
             q = (row + column + inverse) % 2
             cell = f"{array}.xcolumn{column}.xcell{row}"
-            entries.append(f"v({cell}.q)={'{vdd}' if q else 0} v({cell}.qb)={0 if q else '{vdd}'}")
+            entries.append(f"v({cell}_q)={'{vdd}' if q else 0} v({cell}_qb)={0 if q else '{vdd}'}")
     title = "inverse of the checkerboard" if inverse else "checkerboard"
     rule = "not r0 xor c0" if inverse else "r0 xor c0"
     head = [f"* {title} held in the cells at the start (bit c of row r is {rule}), typed out by scripts/cell_states.py"]

@@ -12,9 +12,12 @@ T {access as in
 the bit cell} -350 -170 0 0 0.2 0.2 {}
 T {access as in
 the bit cell} 280 -170 0 0 0.2 0.2 {}
-T {2.5 um of wordline} -560 -140 0 0 0.2 0.2 {}
-T {2 um of bitline} -410 120 0 0 0.2 0.2 {}
-T {2 um of bitline} 340 120 0 0 0.2 0.2 {}
+T {wordline wire of a cell,
+as extracted from the drawn column} -560 -140 0 0 0.2 0.2 {}
+T {bitline wire of a cell,
+as extracted} -410 120 0 0 0.2 0.2 {}
+T {bitline wire of a cell,
+as extracted} 340 120 0 0 0.2 0.2 {}
 T {the bit cell with qb tied to vdd, so q reads 0 through the same access and pull-down} -340 280 0 0 0.2 0.2 {}
 N -460 -280 260 -280 {lab=wl}
 N -260 -280 -260 -40 {lab=wl}
@@ -106,7 +109,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} -320 80 0 1 {name=Cbl model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 320 80 0 0 {name=Cblb model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -420 -200 0 1 {name=Cwl model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -320 80 0 1 {name=Cbl model=cparasitic C=0.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 80 0 0 {name=Cblb model=cparasitic C=0.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -420 -200 0 1 {name=Cwl model=cparasitic C=1.35f spiceprefix=X}
 C {lab_wire.sym} -170 0 0 0 {name=l1 sig_type=std_logic lab=q}

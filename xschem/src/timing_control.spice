@@ -13,11 +13,9 @@ XMGOPB active rst active_x vdd sg13_lv_pmos w=1.2u l=0.13u ; same nor as the pre
 XMGONA active act_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; same nor as the predecoder so the delays track
 XMGONB active rst vss vss sg13_lv_nmos w=0.3u l=0.13u ; same nor as the predecoder so the delays track
 
-* two gates of margin after the address
-XMGONP active_n active vdd vdd sg13_lv_pmos w=0.6u l=0.18u ; drives the latch clears and the margin stage
-XMGONN active_n active vss vss sg13_lv_nmos w=0.4u l=0.13u ; drives the latch clears and the margin stage
-XMGODP active_delayed active_n vdd vdd sg13_lv_pmos w=0.5u l=0.18u ; margin stage
-XMGODN active_delayed active_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; margin stage
+* active_n clears the latches
+XMGONP active_n active vdd vdd sg13_lv_pmos w=0.6u l=0.18u ; drives the latch clears
+XMGONN active_n active vss vss sg13_lv_nmos w=0.4u l=0.13u ; drives the latch clears
 
 * replica bitline detector
 XMDETP rbl_low rbl vdd vdd sg13_lv_pmos w=1.5u l=0.18u ; strong so the trip point sits high
@@ -33,15 +31,14 @@ XMDPB done running done_p vdd sg13_lv_pmos w=1.2u l=0.13u ; series pair sets don
 XMDNA done active_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; clears done
 XMDNB done running vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic gate
 
-* wl_en = active and active_delayed and (not done or we_q)
+* wl_en = active and (not done or we_q)
+* act passes an inverter and a nor matched to the predecoder, then two more gates, so wl_en rises after the address
 XMEPG wl_en_n active vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; ends wl_en when act falls
-XMEPD wl_en_n active_delayed vdd vdd sg13_lv_pmos w=0.3u l=0.18u ; logic gate
 XMEPX wl_en_n running wl_en_up vdd sg13_lv_pmos w=1u l=0.13u ; series pair ends wl_en at done
 XMEPW wl_en_up we_q vdd vdd sg13_lv_pmos w=1u l=0.13u ; series pair ends wl_en at done
-XMENX wl_en_n running wl_en_mid vss sg13_lv_nmos w=0.6u l=0.13u ; three deep stack raises wl_en
-XMENW wl_en_n we_q wl_en_mid vss sg13_lv_nmos w=0.6u l=0.13u ; three deep stack raises wl_en
-XMENG wl_en_mid active wl_en_low vss sg13_lv_nmos w=0.6u l=0.13u ; three deep stack raises wl_en
-XMEND wl_en_low active_delayed vss vss sg13_lv_nmos w=0.6u l=0.13u ; three deep stack raises wl_en
+XMENX wl_en_n running wl_en_mid vss sg13_lv_nmos w=0.6u l=0.13u ; series pair raises wl_en
+XMENW wl_en_n we_q wl_en_mid vss sg13_lv_nmos w=0.6u l=0.13u ; series pair raises wl_en
+XMENG wl_en_mid active vss vss sg13_lv_nmos w=0.6u l=0.13u ; series pair raises wl_en
 XMWLEP wl_en wl_en_n vdd vdd sg13_lv_pmos w=3u l=0.18u ; 17 nand3 inputs and the wire, long for leakage
 XMWLEN wl_en wl_en_n vss vss sg13_lv_nmos w=1.5u l=0.13u ; 17 nand3 inputs and the wire
 
@@ -105,13 +102,14 @@ XMCPB complete pending complete_p vdd sg13_lv_pmos w=0.6u l=0.13u ; series pair 
 XMCNA complete active_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; clears complete
 XMCNB complete pending vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic gate
 
-* sae = done and not we_q and not complete
+* sae = rbl_low and not we_q and not complete
+* taken from the detector itself, two gates ahead of done; rbl stays low until precharge restarts, after completion
 XMWEQP we_n we_q vdd vdd sg13_lv_pmos w=0.5u l=0.18u ; logic gate, long for leakage
 XMWEQN we_n we_q vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic gate
-XMSPD sae_n done vdd vdd sg13_lv_pmos w=0.4u l=0.18u ; logic gate, long for leakage
+XMSPD sae_n rbl_low vdd vdd sg13_lv_pmos w=0.4u l=0.18u ; logic gate, long for leakage
 XMSPW sae_n we_n vdd vdd sg13_lv_pmos w=0.4u l=0.18u ; logic gate, long for leakage
 XMSPY sae_n pending vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; ends sae at completion
-XMSND sae_n done sae_a vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
+XMSND sae_n rbl_low sae_a vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
 XMSNY sae_a pending sae_b vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
 XMSNW sae_b we_n vss vss sg13_lv_nmos w=1.2u l=0.13u ; three in series fire sae
 XMSAEP sae sae_n vdd vdd sg13_lv_pmos w=3u l=0.18u ; 16 tails, 16 latches and the wire, long for leakage
@@ -150,5 +148,4 @@ XMPCHN pch_n pch vss vss sg13_lv_nmos w=1.2u l=0.13u ; 51 precharge gates and th
 
 * control line wires
 XCWLE wl_en vss cparasitic C=7f ; about 35 um of metal2 along 17 rows
-XCSAE sae vss cparasitic C=8f ; about 40 um of metal1 along 16 columns, which neither the sense amplifier nor the latch carries
 .ends

@@ -1,0 +1,538 @@
+# device sizes in um, as in the leaf schematics
+set pd_w 0.64;   set pd_l 0.13
+set ax_w 0.30;   set ax_l 0.13
+set pu_w 0.15;   set pu_l 0.40
+set pch_w 0.20;  set pch_l 0.13
+set eq_w 0.15;   set eq_l 0.13
+set drv_w 0.40;  set drv_l 0.13
+set invn_w 0.30; set invp_w 0.45; set inv_l 0.13
+set in_w 4.6;    set in_l 0.13
+set tail_w 0.15; set tail_l 1.0
+set load_w 10.0; set load_l 0.15
+set rst_w 0.3;   set rst_l 0.13
+
+drc off
+snap internal
+cellname rename (UNNAMED) column
+
+# painting in a local frame, optionally mirrored in y
+set ox 0; set oy 0; set fy 0
+proc fmt {v} { return [format %.3f $v] }
+proc place {x1 y1 x2 y2} {
+    global ox oy fy
+    if {$fy} {
+        set a [expr {$oy - $y2}]; set b [expr {$oy - $y1}]
+    } else {
+        set a [expr {$oy + $y1}]; set b [expr {$oy + $y2}]
+    }
+    box values [fmt [expr {$ox + $x1}]] [fmt $a] [fmt [expr {$ox + $x2}]] [fmt $b]
+}
+proc r {layer x1 y1 x2 y2} { place $x1 $y1 $x2 $y2; paint $layer }
+proc e {layer x1 y1 x2 y2} { place $x1 $y1 $x2 $y2; erase $layer }
+proc lab {name layer x y} {
+    global ox oy fy
+    set yy [expr {$fy ? $oy - $y : $oy + $y}]
+    box values [fmt [expr {$ox + $x}]] [fmt $yy] [fmt [expr {$ox + $x}]] [fmt $yy]
+    label $name c $layer
+}
+
+# a channel under 0.3 um widens for its contacts, 0.14 um from the gate
+proc gap {w} { return [expr {$w < 0.3 ? 0.14 : 0.11}] }
+proc up {v} { return [expr {ceil($v * 200.0 - 1e-6) / 200.0}] }
+
+# contacts with their metal pads
+proc via1 {x y {horizontal 1}} {
+    if {$horizontal} {
+        r m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+        r m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    } else {
+        r m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+        r m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+    r via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc via2 {x y {horizontal 1}} {
+    if {$horizontal} {
+        r m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+        r m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    } else {
+        r m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        r m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+    r via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc via3 {x y} {
+    r m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    r m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    r via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc cont {type x1 y1 x2 y2} { r $type $x1 $y1 $x2 $y2 }
+proc m1v {x y0 y1} { r m1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1 }
+proc m1h {y x0 x1} { r m1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}] }
+proc m2v {x y0 y1} { r m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1 }
+proc m2h {y x0 x1} { r m2 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}] }
+proc pcon {x y} {
+    r poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cont pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# bit cell geometry
+set g_bot [expr {0.08 + max([gap $pu_w], [gap $pd_w])}]
+set pu_top [expr {$g_bot + $pu_l}]
+set pd_top [expr {$g_bot + $pd_l}]
+set node_bot [up [expr {max($pu_top + [gap $pu_w], $pd_top + 0.11)}]]
+set node_top [expr {$node_bot + 0.16}]
+set gr_y [expr {($g_bot + $pu_top) / 2.0}]
+set wl_bot [expr {$node_top + 0.25}]
+set wl_top [expr {$wl_bot + $ax_l}]
+set wlc_y [expr {$node_top + 0.05 + 0.18 + 0.105}]
+set cell_h [up [expr {max($wl_top + [gap $ax_w] + 0.08, $wlc_y + 0.24)}]]
+if {$node_top - 0.13 - ($gr_y + 0.15) < 0.18} { error "bit cell: gate levels collide" }
+
+set nl0 0.27
+set nl1 [expr {$nl0 + $pd_w}]
+set ax_c [expr {max($ax_w, 0.3)}]
+set pl1 [expr {$nl1 + 0.62 + max($pu_w, 0.3)}]
+set pl0 [expr {$pl1 - max($pu_w, 0.3)}]
+set riser0 [expr {$pl1 + 0.07}]
+set riser1 [expr {$riser0 + 0.13}]
+set x1 [expr {$riser1 + 0.33}]
+set x2 [expr {$x1 + 0.44}]
+set dy [expr {$node_bot - 0.07 - $pu_top}]
+set prn0 [up [expr {$x2 + 0.15 + 0.18 + sqrt(max(0.0324 - $dy * $dy, 0.0))}]]
+set pr1 [expr {$prn0 + $pu_w}]
+set pr0 [expr {$pr1 - max($pu_w, 0.3)}]
+set nr0 [expr {$pr1 + 0.62}]
+set nr1 [expr {$nr0 + $pd_w}]
+set cell_w [expr {$nr1 + $nl0}]
+set well0 [expr {$nl1 + 0.31}]
+set well1 [expr {$pr1 + 0.31}]
+set bl_x [expr {$nl1 - $ax_c / 2.0}]
+set blb_x [expr {$nr0 + $ax_c / 2.0}]
+set blv_x [expr {$nl1 + 0.07}]
+set blbv_x [expr {$cell_w - $blv_x}]
+set vss_x [expr {$nl0 + 0.15}]
+set vdd_x [expr {($pr0 + $pr1) / 2.0}]
+set wl_x [expr {$pl1 + 0.07}]
+set wlm_y [up [expr {$cell_h / 2.0}]]
+set cvdd_x [up [expr {$cell_w / 2.0}]]
+
+proc pstrip {x0 x1 xn0 xn1} {
+    # narrow channel between two contact parts
+    global node_bot node_top
+    r pdiff $x0 -0.15 $x1 0.15
+    r pdiff $xn0 0.15 $xn1 [expr {$node_bot - 0.07}]
+    r pdiff $x0 [expr {$node_bot - 0.07}] $x1 [expr {$node_top + 0.07}]
+}
+
+proc bitcell {} {
+    global ax_w pu_w g_bot pu_top pd_top node_bot node_top gr_y
+    global wl_bot wl_top wlc_y cell_h nl0 nl1 ax_c pl0 pl1 riser0 riser1 x1 x2
+    global prn0 pr0 pr1 nr0 nr1 cell_w bl_x blb_x blv_x blbv_x vss_x vdd_x wl_x wlm_y cvdd_x
+
+    # n strips
+    set ntop [expr {$pd_top + 0.23}]
+    foreach {a b c d} [list $nl0 $nl1 [expr {$nl1 - $ax_c}] $nl1 $nr0 $nr1 $nr0 [expr {$nr0 + $ax_c}]] {
+        r ndiff $a -0.15 $b $ntop
+        r ndiff $c $ntop $d [expr {$cell_h + 0.15}]
+    }
+    if {$ax_w < 0.3} {
+        # wide contact parts stay 0.07 um off the wordline
+        e ndiff [expr {$nl1 - $ax_c}] [expr {$wl_bot - 0.07}] [expr {$nl1 - $ax_w}] [expr {$wl_top + 0.07}]
+        e ndiff [expr {$nr0 + $ax_w}] [expr {$wl_bot - 0.07}] [expr {$nr0 + $ax_c}] [expr {$wl_top + 0.07}]
+    }
+
+    # p strips
+    pstrip $pl0 $pl1 [expr {$pl1 - $pu_w}] $pl1
+    pstrip $pr0 $pr1 $prn0 $pr1
+
+    # left gate, up to the node level
+    r poly 0.09 $g_bot [expr {$pl1 - $pu_w - 0.18}] $pd_top
+    r poly [expr {$pl1 - $pu_w - 0.18}] $g_bot $riser1 $pu_top
+    r poly $riser0 $g_bot $riser1 $node_top
+    r poly $riser0 [expr {$node_top - 0.13}] [expr {$x2 + 0.15}] $node_top
+    r poly [expr {$x2 - 0.15}] [expr {$node_bot - 0.07}] [expr {$x2 + 0.15}] [expr {$node_top + 0.07}]
+    cont pc [expr {$x2 - 0.08}] $node_bot [expr {$x2 + 0.08}] $node_top
+
+    # right gate
+    r poly [expr {$x1 - 0.15}] $g_bot [expr {$prn0 - 0.18}] $pd_top
+    pcon $x1 $gr_y
+    r poly [expr {$prn0 - 0.18}] $g_bot [expr {$pr1 + 0.18}] $pu_top
+    r poly [expr {$pr1 + 0.18}] $g_bot [expr {$cell_w - 0.09}] $pd_top
+
+    # wordline
+    r poly [expr {$nl1 - $ax_c - 0.18}] $wl_bot [expr {$nr0 + $ax_c + 0.18}] $wl_top
+    pcon $wl_x $wlc_y
+    r m1 [expr {$wl_x - 0.15}] [expr {$wlc_y - 0.105}] [expr {$wl_x + 0.30}] [expr {$wlc_y + 0.105}]
+    via1 $wl_x $wlc_y
+    r m2 [expr {$wl_x - 0.145}] [expr {$wlm_y - 0.1}] [expr {$wl_x + 0.145}] [expr {$wlc_y + 0.1}]
+    via2 $wl_x $wlm_y
+    r m3 0 [expr {$wlm_y - 0.105}] $cell_w [expr {$wlm_y + 0.105}]
+
+    # supply contacts
+    cont ndc [expr {$vss_x - 0.08}] -0.08 [expr {$vss_x + 0.08}] 0.08
+    cont ndc [expr {$cell_w - $vss_x - 0.08}] -0.08 [expr {$cell_w - $vss_x + 0.08}] 0.08
+    set plc [expr {($pl0 + $pl1) / 2.0}]
+    cont pdc [expr {$plc - 0.08}] -0.08 [expr {$plc + 0.08}] 0.08
+    cont pdc [expr {$vdd_x - 0.08}] -0.08 [expr {$vdd_x + 0.08}] 0.08
+    r m1 [expr {$plc - 0.13}] -0.08 [expr {$pr1}] 0.08
+    via1 $cvdd_x 0
+
+    # storage nodes
+    foreach {type x} [list ndc $bl_x pdc $plc pdc $vdd_x ndc $blb_x] {
+        cont $type [expr {$x - 0.08}] $node_bot [expr {$x + 0.08}] $node_top
+    }
+    r m1 [expr {$bl_x - 0.08}] [expr {$node_bot - 0.05}] [expr {$x1 + 0.13}] [expr {$node_top + 0.05}]
+    r m1 [expr {$x1 - 0.13}] [expr {$gr_y - 0.08}] [expr {$x1 + 0.13}] [expr {$node_top + 0.05}]
+    r m1 [expr {$x2 - 0.08}] [expr {$node_bot - 0.05}] [expr {$blb_x + 0.08}] [expr {$node_top + 0.05}]
+
+    # bitline contacts
+    foreach x [list $bl_x $blb_x] {
+        cont ndc [expr {$x - 0.08}] [expr {$cell_h - 0.08}] [expr {$x + 0.08}] [expr {$cell_h + 0.08}]
+    }
+    r m1 [expr {$bl_x - 0.08}] [expr {$cell_h - 0.13}] [expr {$blv_x + 0.15}] [expr {$cell_h + 0.13}]
+    r m1 [expr {$blbv_x - 0.15}] [expr {$cell_h - 0.13}] [expr {$blb_x + 0.08}] [expr {$cell_h + 0.13}]
+    via1 $blv_x $cell_h
+    via1 $blbv_x $cell_h
+}
+
+proc taprow {} {
+    global nl0 cell_w cvdd_x well0
+    set t0 [expr {$well0 + 0.68}]
+    foreach {x0 x1} [list $nl0 [expr {$nl0 + 0.6}] [expr {$cell_w - $nl0 - 0.6}] [expr {$cell_w - $nl0}]] {
+        r psd $x0 -0.81 $x1 -0.45
+    }
+    foreach x [list [expr {$nl0 + 0.07}] [expr {$cell_w - $nl0 - 0.23}]] {
+        cont psc $x -0.68 [expr {$x + 0.16}] -0.52
+    }
+    r nsd $t0 -0.75 [expr {$cvdd_x + 0.15}] -0.45
+    cont nsc [expr {$t0 + 0.07}] -0.68 [expr {$cvdd_x + 0.08}] -0.52
+    r m1 [expr {$t0 + 0.02}] -0.705 [expr {$cvdd_x + 0.15}] -0.495
+    via1 $cvdd_x -0.6
+}
+
+# array
+set rows 16
+for {set k 0} {$k < $rows} {incr k} {
+    set pair [expr {$k / 2}]
+    if {$k % 2} {
+        set oy [expr {($pair + 1) * 2 * $cell_h}]; set fy 1
+    } else {
+        set oy [expr {$pair * 2 * $cell_h}]; set fy 0
+    }
+    bitcell
+    lab wl$k m3 0.1 $wlm_y
+}
+set array_h [expr {$rows * $cell_h}]
+set oy 0; set fy 0
+taprow
+set oy $array_h; set fy 1
+taprow
+set oy 0; set fy 0
+r nwell $well0 -1.0 $well1 [expr {$array_h + 1.0}]
+r m2 [expr {$cvdd_x - 0.1}] -1.0 [expr {$cvdd_x + 0.1}] [expr {$array_h + 1.0}]
+
+# devices in a row along x with vertical gates. A segment is c (contact),
+# g L W (gate) or n (bare diffusion between series gates), and the centers are returned.
+proc strip {dtype x0 yc segs} {
+    set n [llength $segs]
+    set out {}
+    set x [expr {$x0 + 0.07}]
+    for {set i 0} {$i < $n} {incr i} {
+        set s [lindex $segs $i]
+        switch [lindex $s 0] {
+            c {
+                set h 0.3
+                foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                    if {$j >= 0 && $j < $n && [lindex $segs $j 0] eq "g"} {
+                        set h [expr {max($h, [lindex $segs $j 2])}]
+                    }
+                }
+                set hh [expr {$h / 2.0}]
+                r $dtype [expr {$x - 0.07}] [expr {$yc - $hh}] [expr {$x + 0.23}] [expr {$yc + $hh}]
+                set ct [expr {$dtype eq "pdiff" ? "pdc" : "ndc"}]
+                cont $ct $x [expr {$yc - $hh + 0.07}] [expr {$x + 0.16}] [expr {$yc + $hh - 0.07}]
+                r m1 $x [expr {$yc - $hh + 0.02}] [expr {$x + 0.16}] [expr {$yc + $hh - 0.02}]
+                lappend out [expr {$x + 0.08}]
+                set x [expr {$x + 0.16}]
+                set x [expr {$x + ($i + 1 < $n && [lindex $segs [expr {$i + 1}] 2] < $h ? 0.14 : 0.11)}]
+            }
+            g {
+                set l [lindex $s 1]; set w [lindex $s 2]
+                set left [expr {[lindex $segs [expr {$i - 1}] 0] eq "n" ? $x - 0.25 : $x - 0.07}]
+                set nxt [lindex $segs [expr {$i + 1}] 0]
+                if {$nxt eq "n"} {
+                    set gapr 0.25
+                } else {
+                    set h 0.3
+                    if {$i + 2 < $n && [lindex $segs [expr {$i + 2}] 0] eq "g"} { set h [expr {max($h, [lindex $segs [expr {$i + 2}] 2])}] }
+                    set h [expr {max($h, $w)}]
+                    set gapr [expr {$w < $h ? 0.14 : 0.11}]
+                }
+                set right [expr {$x + $l + ($nxt eq "n" ? 0.25 : $gapr - 0.07)}]
+                r $dtype $left [expr {$yc - $w / 2.0}] $right [expr {$yc + $w / 2.0}]
+                r poly $x [expr {$yc - $w / 2.0 - 0.18}] [expr {$x + $l}] [expr {$yc + $w / 2.0 + 0.18}]
+                lappend out [expr {$x + $l / 2.0}]
+                set x [expr {$x + $l + $gapr}]
+            }
+            n { }
+        }
+    }
+    return $out
+}
+
+# precharge and equalizer
+set y [expr {-1.0 - 0.62 - 0.31 - 0.15}]
+set xs [strip pdiff [expr {$blv_x - 0.15}] $y [list c [list g $pch_l $pch_w] c [list g $eq_l $eq_w] c [list g $pch_l $pch_w] c]]
+lassign $xs c0 g1 c1 g2 c2 g3 c3
+r poly [expr {$g1 - $pch_l / 2.0}] [expr {$y + 0.22}] [expr {$g3 + $pch_l / 2.0}] [expr {$y + 0.35}]
+set pg_x [expr {$c2 + 0.18}]
+set pg_y [expr {$y + 0.42}]
+pcon $pg_x $pg_y
+via1 $pg_x $pg_y
+r m1 $pg_x [expr {$pg_y - 0.105}] [expr {$pg_x + 0.30}] [expr {$pg_y + 0.105}]
+r m2 [expr {$pg_x - 0.145}] [expr {$pg_y - 0.1}] [expr {$pg_x + 0.575}] [expr {$pg_y + 0.1}]
+via2 [expr {$pg_x + 0.43}] $pg_y
+r m3 0 [expr {$pg_y - 0.105}] $cell_w [expr {$pg_y + 0.105}]
+lab pch_n m3 0.1 $pg_y
+via1 $c1 $y
+r m1 [expr {$c1 - 0.25}] [expr {$y - 0.105}] $c1 [expr {$y + 0.105}]
+r m2 [expr {$blv_x - 0.1}] [expr {$y - 0.1}] [expr {$c1 + 0.1}] [expr {$y + 0.1}]
+via1 $c2 $y
+r m1 $c2 [expr {$y - 0.105}] [expr {$c2 + 0.25}] [expr {$y + 0.105}]
+r m2 [expr {$c2 - 0.1}] [expr {$y - 0.1}] [expr {$blbv_x + 0.1}] [expr {$y + 0.1}]
+set tap0 [expr {$c3 + 0.36}]
+r nsd $tap0 [expr {$y - 0.15}] [expr {$tap0 + 0.42}] [expr {$y + 0.15}]
+cont nsc [expr {$tap0 + 0.07}] [expr {$y - 0.08}] [expr {$tap0 + 0.35}] [expr {$y + 0.08}]
+r m1 [expr {$tap0 + 0.07}] [expr {$y - 0.49}] [expr {$tap0 + 0.35}] [expr {$y + 0.13}]
+r m1 [expr {$c0 - 0.08}] [expr {$y - 0.49}] [expr {$tap0 + 0.35}] [expr {$y - 0.33}]
+r m1 [expr {$c0 - 0.08}] [expr {$y - 0.49}] [expr {$c0 + 0.08}] $y
+r m1 [expr {$c3 - 0.08}] [expr {$y - 0.49}] [expr {$c3 + 0.08}] $y
+lab vdd_pch m1 [expr {$c3 + 0.2}] [expr {$y - 0.41}]
+r nwell [expr {$c0 - 0.46}] [expr {$y - 0.46}] [expr {$tap0 + 0.66}] [expr {$y + 0.46}]
+set pch_bot [expr {$y - 0.46}]
+
+# write driver
+set yp [expr {$pch_bot - 0.62 - 0.31 - $invp_w / 2.0}]
+set yn [expr {$yp - 1.0}]
+set yd [expr {$yn - 0.85}]
+set g [list g $drv_l $drv_w]
+lassign [strip ndiff [expr {$blv_x - 0.15}] $yd [list c $g n $g c $g n $g c]] d0 dg1 dg2 d2 dg3 dg4 d4
+set x0 [expr {$dg3 - $inv_l / 2.0 - 0.34}]
+lassign [strip ndiff $x0 $yn [list c [list g $inv_l $invn_w] c]] n0 ng n2
+lassign [strip pdiff $x0 $yp [list c [list g $inv_l $invp_w] c]] p0 pg p2
+
+set hl [expr {$drv_l / 2.0}]
+# din gate through the inverter
+set din_y [expr {$yp + $invp_w / 2.0 - 0.02 + 0.18 + 0.105}]
+r poly [expr {$dg3 - $hl}] $yd [expr {$dg3 + $hl}] $din_y
+pcon $dg3 $din_y
+via1 $dg3 $din_y
+r m1 $dg3 [expr {$din_y - 0.105}] [expr {$dg3 + 0.30}] [expr {$din_y + 0.105}]
+r m2 [expr {$dg3 - 0.145}] [expr {$din_y - 0.1}] [expr {$dg3 + 0.575}] [expr {$din_y + 0.1}]
+via2 [expr {$dg3 + 0.43}] $din_y
+r m3 0 [expr {$din_y - 0.105}] $cell_w [expr {$din_y + 0.105}]
+lab din m3 0.1 $din_y
+
+# din_n
+set dn_x [expr {$dg2 + 0.035}]
+set dn_y [expr {$yd + $drv_w / 2.0 + 0.24}]
+r poly [expr {$dg2 - $hl}] $yd [expr {$dg2 + $hl}] $dn_y
+pcon $dn_x $dn_y
+r m1 [expr {$dn_x - 0.13}] [expr {$dn_y - 0.08}] [expr {$n0 + 0.08}] $yn
+r m1 [expr {$n0 - 0.08}] $yn [expr {$n0 + 0.08}] $yp
+
+# wen gates
+set wen_x [expr {$dg4 + 0.045}]
+set wen_y [expr {$yd - 0.60}]
+r poly [expr {$dg1 - $hl}] [expr {$yd - 0.69}] [expr {$dg1 + $hl}] $yd
+r poly [expr {$dg4 - $hl}] [expr {$yd - 0.69}] [expr {$dg4 + $hl}] $yd
+r poly [expr {$dg1 - $hl}] [expr {$yd - 0.69}] $wen_x [expr {$yd - 0.56}]
+pcon $wen_x $wen_y
+via1 $wen_x $wen_y
+r m1 $wen_x [expr {$wen_y - 0.105}] [expr {$wen_x + 0.30}] [expr {$wen_y + 0.105}]
+r m2 [expr {$wen_x - 0.575}] [expr {$wen_y - 0.1}] [expr {$wen_x + 0.145}] [expr {$wen_y + 0.1}]
+via2 [expr {$wen_x - 0.43}] $wen_y
+r m3 0 [expr {$wen_y - 0.105}] $cell_w [expr {$wen_y + 0.105}]
+lab wen m3 0.1 $wen_y
+
+# bitlines and ground
+via1 $d0 $yd
+r m1 [expr {$d0 - 0.25}] [expr {$yd - 0.105}] $d0 [expr {$yd + 0.105}]
+r m1 [expr {$d4 - 0.08}] [expr {$yd - 0.105}] [expr {$blbv_x + 0.15}] [expr {$yd + 0.105}]
+via1 $blbv_x $yd
+r m1 [expr {$d2 - 0.08}] [expr {$wen_y - 0.08}] [expr {$d2 + 0.08}] $yd
+r m1 [expr {$vss_x - 0.08}] [expr {$wen_y - 0.08}] [expr {$d2 + 0.08}] [expr {$wen_y + 0.08}]
+r m1 [expr {$n2 - 0.08}] [expr {$yn - 0.08}] [expr {$cell_w - $vss_x + 0.08}] [expr {$yn + 0.08}]
+
+# supply and well tie
+set tap0 [expr {$p2 + 0.15 + 0.21}]
+r nsd $tap0 [expr {$yp - 0.15}] [expr {$tap0 + 0.42}] [expr {$yp + 0.15}]
+cont nsc [expr {$tap0 + 0.07}] [expr {$yp - 0.08}] [expr {$tap0 + 0.35}] [expr {$yp + 0.08}]
+r m1 [expr {$p2 - 0.08}] [expr {$yp - 0.08}] [expr {$vdd_x + 0.15}] [expr {$yp + 0.08}]
+via1 $vdd_x $yp
+r nwell [expr {$x0 - 0.31}] [expr {$yp - $invp_w / 2.0 - 0.31}] [expr {$tap0 + 0.66}] [expr {$yp + $invp_w / 2.0 + 0.31}]
+lab vdd_sa m1 [expr {$tap0 + 0.395}] $yp
+
+# input pair, A B B A between dummies
+set fw [expr {$in_w / 2.0}]
+set gi [list g $in_l $fw]
+set gap_i [gap $fw]
+set main_len [expr {0.14 + 5 * 0.16 + 4 * $in_l + 8 * $gap_i}]
+set dum_len [expr {0.14 + 2 * 0.16 + $in_l + 2 * $gap_i}]
+set total [expr {$main_len + 2 * $dum_len + 0.42}]
+set xl [expr {round(($cell_w - $total) / 2.0 * 200) / 200.0}]
+if {$total > $cell_w - 0.21} { error "input pair row is [fmt $total] um, wider than the column" }
+set yB [expr {$wen_y - 0.50}]
+set yA [expr {$yB - 0.40}]
+set ypr [expr {$yA - 0.15 - 0.07 - $fw / 2.0 - 0.05}]
+set ypr [expr {min($ypr, $yA - 0.08 - 0.14 - $fw / 2.0, $yA - 0.105 - 0.18 - $fw / 2.0 + 0.02)}]
+lassign [strip ndiff $xl $ypr [list c $gi c]] dl0 dlg dl1
+set xm [expr {$xl + $dum_len + 0.21}]
+lassign [strip ndiff $xm $ypr [list c $gi c $gi c $gi c $gi c]] qb0 a0 cm0 b0 q0 b1 cm1 a1 qb1
+lassign [strip ndiff [expr {$xm + $main_len + 0.21}] $ypr [list c $gi c]] dr0 drg dr1
+set ftop [expr {$ypr + $fw / 2.0}]
+set fbot [expr {$ypr - $fw / 2.0}]
+set hi [expr {$in_l / 2.0}]
+
+# A gates to bl, B gates to blb
+foreach x [list $a0 $a1] { r poly [expr {$x - $hi}] $ftop [expr {$x + $hi}] $yA; pcon $x $yA }
+foreach x [list $b0 $b1] { r poly [expr {$x - $hi}] $ftop [expr {$x + $hi}] $yB; pcon $x $yB }
+m1h $yA [expr {$blv_x - 0.15}] [expr {$a1 + 0.13}]
+via1 $blv_x $yA
+m1h $yB [expr {$b0 - 0.13}] [expr {$blbv_x + 0.15}]
+via1 $blbv_x $yB
+
+# dummies tied to vss
+set ydum [expr {$fbot - 0.07 - 0.15}]
+foreach {c0 g c1} [list $dl0 $dlg $dl1 $dr0 $drg $dr1] {
+    r poly [expr {$g - $hi}] $ydum [expr {$g + $hi}] $fbot
+    pcon $g $ydum
+    m1h $ydum [expr {$c0 - 0.08}] [expr {$c1 + 0.08}]
+    m1v $c0 $ydum $ypr
+    m1v $c1 $ydum $ypr
+}
+
+# common and sa_qb straps
+set ys_c [expr {$ypr + $fw / 4.0}]
+set ys_qb [expr {$ypr - $fw / 4.0}]
+via1 $cm0 $ys_c 0; via1 $cm1 $ys_c 0
+m2h $ys_c [expr {$cm0 - 0.1}] [expr {$cm1 + 0.1}]
+via1 $qb0 $ys_qb 0; via1 $qb1 $ys_qb 0
+m2h $ys_qb [expr {$qb0 - 0.1}] [expr {$qb1 + 0.1}]
+
+# tail
+set yt [expr {$fbot - 0.18 - 0.18 - $tail_w / 2.0 - 0.18}]
+set yt [expr {min($yt, $ydum - 0.15 - 0.18 - $tail_w / 2.0 - 0.18)}]
+lassign [strip ndiff [expr {$cm0 - 0.15}] $yt [list c [list g $tail_l $tail_w] c]] t0 tg t1
+m1v $cm0 $yt $ypr
+set tg0 [expr {$tg - $tail_l / 2.0}]
+set tg1 [expr {$tg + $tail_l / 2.0}]
+m1h $yt [expr {$t1 - 0.08}] [expr {$cell_w - $vss_x + 0.08}]
+set sae_x [expr {$tg1 - 0.15}]
+if {$sae_x - 0.15 < $q0 + 0.26} { error "tail gate too short for its contact beside sa_q" }
+set sae_y [expr {$yt - 0.42}]
+r poly [expr {$sae_x - 0.15}] $sae_y [expr {$sae_x + 0.15}] $yt
+pcon $sae_x $sae_y
+via1 $sae_x $sae_y
+r m1 $sae_x [expr {$sae_y - 0.105}] [expr {$sae_x + 0.30}] [expr {$sae_y + 0.105}]
+r m2 [expr {$sae_x - 0.575}] [expr {$sae_y - 0.1}] [expr {$sae_x + 0.145}] [expr {$sae_y + 0.1}]
+via2 [expr {$sae_x - 0.43}] $sae_y
+r m3 0 [expr {$sae_y - 0.105}] $cell_w [expr {$sae_y + 0.105}]
+lab sae m3 0.1 $sae_y
+
+# reset, gates joined to the tail gate
+set g_r [gap $rst_w]
+set hr [expr {max($rst_w, 0.3) / 2.0}]
+set yr [expr {$yt - 0.46 - 0.31 - $hr}]
+set xr [expr {$tg0 - (0.07 + 2 * 0.16 + 3 * $g_r + $rst_l)}]
+lassign [strip pdiff $xr $yr [list c [list g $rst_l $rst_w] c [list g $rst_l $rst_w] c]] rqb rg0 rvdd rg1 rq
+r poly [expr {$rg0 - $rst_l / 2.0}] [expr {$yr + $hr + 0.07}] [expr {$rg1 + $rst_l / 2.0}] [expr {$yr + $hr + 0.20}]
+r poly [expr {$rg1 - $rst_l / 2.0}] $yr [expr {$rg1 + $rst_l / 2.0}] $yt
+m1v $q0 $yr $ypr
+via1 $rqb $yr 0
+via1 $rq $yr 0
+via1 $rvdd $yr 0
+via2 $rvdd $yr 0
+m1v $rqb [expr {$yr - 0.40}] $yr
+m1v $rvdd [expr {$yr - 0.40}] $yr
+r m2 [expr {$rvdd - 0.145}] [expr {$yr - 0.36}] [expr {$rvdd + 0.145}] [expr {$yr + 0.145}]
+r m3 [expr {$rvdd - 0.1}] [expr {$yr - 0.1}] [expr {$vdd_x + 0.1}] [expr {$yr + 0.1}]
+via3 $vdd_x $yr
+
+# cross-coupled load, two fingers each
+set hl [expr {$load_w / 4.0}]
+set yl [expr {$yr - $hr - 1.05 - $hl}]
+set gl [list g $load_l [expr {2 * $hl}]]
+set xld [expr {$rqb - 0.15 - 0.16 - 2 * 0.11 - $load_l}]
+lassign [strip pdiff $xld $yl [list c $gl c $gl c $gl c $gl c]] l0 lx0 lqb lx1 l2 ly0 lq ly1 l4
+set ltop [expr {$yl + $hl}]
+set lbot [expr {$yl - $hl}]
+set hll [expr {$load_l / 2.0}]
+set ygx [expr {$ltop + 0.51}]
+foreach x [list $lx0 $lx1] { r poly [expr {$x - $hll}] $ltop [expr {$x + $hll}] [expr {$ygx - 0.02}] }
+r poly [expr {$lx0 - $hll}] [expr {$ygx - 0.15}] [expr {$lq + 0.15}] [expr {$ygx - 0.02}]
+pcon $lq $ygx
+via1 $lq $ygx
+r m1 [expr {$lq - 0.26}] [expr {$ygx - 0.15}] [expr {$lq + 0.105}] [expr {$ygx + 0.15}]
+set ygy [expr {$lbot - 0.51}]
+foreach x [list $ly0 $ly1] { r poly [expr {$x - $hll}] [expr {$ygy + 0.02}] [expr {$x + $hll}] $lbot }
+r poly [expr {$lqb - 0.15}] [expr {$ygy + 0.02}] [expr {$ly1 + $hll}] [expr {$ygy + 0.15}]
+pcon $lqb $ygy
+via1 $lqb $ygy
+r m1 [expr {$lqb - 0.105}] [expr {$ygy - 0.15}] [expr {$lqb + 0.30}] [expr {$ygy + 0.15}]
+
+# outputs
+m2v $rq [expr {$ygx}] $yr
+m2h $ygx $rq $lq
+r m2 [expr {$rq - 0.1}] [expr {$ygx - 0.1}] [expr {$lq + 0.1}] [expr {$ygx + 0.1}]
+m2v $lq [expr {$yl + $hl / 2.0}] $ygx
+via1 $lq [expr {$yl + $hl / 2.0}] 0
+m2v $lqb $ygy $ys_qb
+r m2 [expr {$qb0 - 0.1}] [expr {$ys_qb - 0.1}] [expr {$lqb + 0.1}] [expr {$ys_qb + 0.1}]
+via1 $lqb [expr {$yl - $hl / 2.0}] 0
+lab sa_q m2 $rq [expr {$yr - 0.3}]
+lab sa_qb m2 $lqb [expr {$yr - 0.3}]
+
+# load supply, metal4 up to the write driver
+foreach x [list $l0 $l2 $l4] {
+    via1 $x $yl 0
+    r m2 [expr {$x - 0.145}] [expr {$yl - 0.25}] [expr {$x + 0.145}] [expr {$yl + 0.25}]
+    via2 $x $yl 0
+}
+r m3 [expr {$l0 - 0.1}] [expr {$yl - 0.145}] [expr {max($l4, $vdd_x) + 0.1}] [expr {$yl + 0.145}]
+via3 $vdd_x $yl
+set tap0 [expr {$l4 + 0.15 + 0.21}]
+r nsd $tap0 [expr {$yl - 0.4}] [expr {$tap0 + 0.42}] [expr {$yl + 0.4}]
+cont nsc [expr {$tap0 + 0.07}] [expr {$yl - 0.33}] [expr {$tap0 + 0.35}] [expr {$yl + 0.33}]
+r m1 [expr {$tap0 + 0.07}] [expr {$yl - 0.38}] [expr {$tap0 + 0.35}] [expr {$yl + 0.38}]
+m1h $yl $l4 [expr {$tap0 + 0.35}]
+if {$xld - 0.31 < 0.3 || $tap0 + 0.66 > $cell_w - 0.31} { error "load row is wider than the column" }
+r nwell [expr {$xld - 0.31}] [expr {$lbot - 0.40}] [expr {$tap0 + 0.66}] [expr {$yt - 0.46}]
+set oy 0
+r m2 [expr {$vdd_x - 0.145}] [expr {$yp - 0.25}] [expr {$vdd_x + 0.145}] [expr {$yp + 0.25}]
+via2 $vdd_x $yp 0
+via3 $vdd_x $yp
+r m3 [expr {$vdd_x - 0.22}] [expr {$yp - 0.2}] [expr {$vdd_x + 0.22}] [expr {$yp + 0.16}]
+r m4 [expr {$vdd_x - 0.1}] [expr {$yl - 0.145}] [expr {$vdd_x + 0.1}] [expr {$yp + 0.145}]
+
+# substrate ties joining both ground lines
+set ypt [expr {$lbot - 0.95}]
+r psd $nl0 [expr {$ypt - 0.15}] [expr {$cell_w - $nl0}] [expr {$ypt + 0.15}]
+cont psc [expr {$vss_x - 0.03}] [expr {$ypt - 0.08}] [expr {$cell_w - $vss_x + 0.03}] [expr {$ypt + 0.08}]
+m1h $ypt [expr {$vss_x - 0.08}] [expr {$cell_w - $vss_x + 0.08}]
+set bottom [expr {$ypt - 0.15}]
+
+# long lines
+foreach x [list $vss_x [expr {$cell_w - $vss_x}]] { m1v $x $ypt [expr {$array_h + 1.0}] }
+m2v $blv_x $yA [expr {$array_h + 1.0}]
+m2v $blbv_x $yB [expr {$array_h + 1.0}]
+lab bl m2 $blv_x -1.2
+lab blb m2 $blbv_x -1.2
+lab vdd_cell m2 $cvdd_x [expr {$array_h / 2.0 + 0.7}]
+lab vss m1 $vss_x -1.2
+
+puts "column [fmt $cell_w] x [fmt [expr {$array_h + 1.0 - $bottom}]] um"
+file mkdir build/layout
+gds write build/layout/column.gds
+quit -noprompt

@@ -77,19 +77,20 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | command | what it does |
 |---|---|
 | `make march` | builds the netlists and the sequencer, then runs the march (checkerboard and its inverse written to every row and read back at 20 MHz) at the typical corner and prints bit_errors, bits_read and write_overlap_ps |
-| `make test` | builds the netlists, checks that every schematic matches its source and runs the pytest tests |
+| `make layout` | draws the column in Magic and writes its GDS under `build/layout` |
+| `make test` | builds the netlists, checks that every typed-out schematic matches its device list and runs the pytest tests |
 
-`signoff run signoff/korvel.toml` runs every bench at every corner of the specification and judges it, as CI does (`.ci/run`).
+`signoff run signoff/korvel.toml` runs every bench at every corner of the specification and judges it, and `signoff run signoff/column.toml` judges the drawn column's DRC, LVS and its own read-write bench, as CI does (`.ci/run`).
 
 ## Sources
 
 | folder | contents |
 |---|---|
-| `xschem/src` | each leaf cell as a device list with the reason for each size |
-| `xschem` | the leaf cells' schematics, typed out by `xschem/mksch.py` (`make schematics`) |
+| `xschem` | the leaf cells' schematics; bitcell, replica_cell, precharge, write_driver, sense_amp and output_latch are drawn by hand, the predecoder, wordline driver and timing control are still typed out by `xschem/mksch.py` from their device lists in `xschem/src` (`make schematics`) |
 | `spice` | hand-written assemblies: column, replica_column, array and korvel |
+| `layout` | the drawn column, a Magic Tcl script (`make layout` writes `build/layout/column.gds`) |
 | `rtl` | the sequencer in SystemVerilog and its Yosys script |
 | `benches` | ngspice decks, one for each figure |
 | `scripts` | the read-bench and SNM measurements, the gate-netlist typer and the cell-state typer |
-| `signoff` | the configuration, the locked limits and the open items |
+| `signoff` | the configurations of the macro (`korvel.toml`) and of the drawn column (`column.toml`), the locked limits and the open items |
 | `doc` | the sense-amplifier design note, the design review and the notes on design failures |

@@ -92,3 +92,39 @@ Departures from the plan
 ------------------------
 
 A 16-cell bitline is light (about 20 fF) and the cell's read current is near 50 uA at tt, so a data bitline discharges by about 1 V in the 0.5 ns that the replica loop needs to end the wordline. The split at sae is about 1.1 V at every corner instead of the planned 130 to 300 mV. The split row is met by a wide margin, but the bitlines cost about three times the planned read energy, and the sense amplifier sees a full-swing input, so its delay is set by I_SS slewing its output nodes rather than by regeneration.
+
+Crossings of the ranges
+-----------------------
+
+Besides the five corners, the shortest benches of the sense path were run once at the crossings that the supply and temperature ranges allow (``signoff sim`` with ``--at vdd=...``, commit 2e525de, schematic cells, extracted column in the one-column read). Every row held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process, supply
+     - sa bench, least headroom (0 C)
+     - sa bench, least steering (70 C)
+     - one-column read, wrong reads and access
+     - write margin
+   * - ff, 1.08 V
+     - 63.5 mV
+     - 99.13%
+     - 0, 2.26 ns
+     - 486 mV
+   * - ss, 1.32 V
+     - 52.8 mV
+     - 99.21%
+     - 0, 2.27 ns
+     - 525 mV
+   * - fs, 1.32 V
+     - 1.95 mV
+     - 99.45%
+     - not run
+     - not run
+   * - sf, 1.32 V
+     - 116 mV
+     - 99.21%
+     - 0, 1.84 ns
+     - 529 mV
+
+The headroom at fs and 0 C is the thinnest margin of the amplifier, 4.5 mV at 1.08 V and 1.95 mV at 1.32 V.

@@ -123,6 +123,91 @@ The design as built (the Korvel design document) changes the plan in its cycle, 
      - None needed if the overlap stays zero.
      - ``march`` prints write_overlap_ps at every corner (row write_overlap)
 
+Second review: the first build against the revised plan
+-------------------------------------------------------
+
+The first build was read as a designer reads it, with benches rerun at other corners and temperatures, and the plan was revised. One fresh reader then took the specification, the locked limits and the revised plan and worked failing cases through them. The findings and what the design now carries are below. Figures named here come from the runs given in the last column; the README's results table gives the CI run's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - N1
+     - Read access was 5.18 ns at slow and 70 C on the schematic, over the 5 ns row before any extraction.
+     - high
+     - The wl_en margin stage is gone (act already trails the address by the sequencer's XOR and two gates), ``sae`` comes from the replica detector two gates ahead of ``done``, the load is 10/0.15 um with a 0.15/1.0 um tail, and the output latch drives ``dout`` from ``state_n`` through one inverter. With the extracted column the read is 4.34 ns at slow and 70 C (``signoff sim`` of the read bench at slow, commit 2e525de): clk to wordline 1.47 ns, wordline to ``sae`` 0.57 ns, ``sae`` to the restoring stage 1.93 ns and on to the last dout 0.46 ns. The row is met. The stage budgets of 1.0, 0.4, 0.8 and 0.3 ns are not: stage 3 is the amplifier's output slewing into its load, and more I_SS or a smaller load fails the headroom and loop-gain rows at fs and 0 C (failure note "Sense amplifier speed against headroom").
+     - ``read`` prints the four stage times at every corner and both temperature ends (rows access, access_stretch)
+   * - N2
+     - Read energy was 2.88 pJ at tt against 2 pJ.
+     - high
+     - Three attempts, each recorded in the failure note "Read energy over 2 pJ": leaner latch and timing drivers (2.52 pJ, schematic), the extracted column with the faster timing (2.65 pJ), and a weaker cell with a third of the load's gate area (2.45 pJ on the schematic, at the cost of headroom at fs). The row stays unmet and in the pending list.
+     - ``energy`` prints every share from block supplies (row read_energy)
+   * - N3
+     - The bitlines swing about 1 V at every corner, so the amplifier only slews and the swing costs most of the precharge energy.
+     - high
+     - Not met. A bitline of about 14 fF (6.5 fF of it wire in the drawn column) and a cell current near 45 uA fall 1 V in 0.3 ns at tt, while the replica loop keeps the row open about 0.5 ns. Holding 0.4 V needs a cell three times weaker, which the write margin row does not allow with this cell ratio; a 0.2 um access length left the precharge share unchanged. The split at slow stays far above 130 mV.
+     - ``read`` prints bl_swing_mv and split_mv; ``column_read`` prints both under mismatch at fs
+   * - N4
+     - Headroom and steering were held only at each corner's own temperature; headroom was -0.56 mV with a loop gain of 1.18 at fs and 0 C, steering 98.9% at sf and 70 C.
+     - medium
+     - The load was resized at fs and 0 C and steering checked at sf and 70 C. The rows sa_headroom, sa_steering and offset_fs run at 0 and 70 C, and a new row sa_loop_gain holds 1.5 or more at both ends.
+     - ``sa`` at every corner, 0 and 70 C; ``offset`` at fs, 0 and 70 C
+   * - N5
+     - The common-mode rejection was 54 dB by hand and 17 dB in the transient, with nothing to explain the gap.
+     - medium
+     - The ``sa`` bench prints it three ways with one stated gm mismatch (hand, small-signal at the same balance point, transient), and the sense-amplifier document explains the gaps. The old 17 dB compared a read with a second read that started before the common source had recovered.
+     - ``sa`` (cmrr_hand_db, cmrr_ss_db, cmrr_db)
+   * - N6
+     - No leaf schematic had a wire.
+     - medium
+     - bitcell, replica_cell, precharge, write_driver, sense_amp and output_latch are drawn schematics with wires and the reasons beside the devices; the predecoder, wordline driver and timing control are still typed out and are in the pending list.
+     - ``grep -c '^N ' xschem/CELL.sch``
+   * - N7
+     - CI took 62.6 minutes, each march 53 to 62 CPU-minutes.
+     - medium
+     - The read bench is two reads from cells loaded with ``.ic``, the energy bench five reads, the offset search 11 halvings. The march's run at the default tolerance is recorded in the failure note on time steps. Measured times are in the table below.
+     - the CI run's time and every bench's CPU time below
+   * - N8
+     - Standby was 1.06 uA at fast with no breakdown by block.
+     - low
+     - The standby bench prints the share of each block supply. The sequencer's kit cells are the largest leaker (0.38 of 1.04 uA at fast, commit 2e525de), ahead of the 256 cells (0.23 uA); the stretch row stays missed.
+     - ``standby`` (row standby, standby_stretch)
+   * - S1
+     - In weak inversion the pair steers at most 98.6% of the tail at 1.5 times the square-law split.
+     - high
+     - The tail current rose to about 18 uA at tt, which puts the pair nearer moderate inversion; steering is 99.0% or more at every corner and both temperature ends, with its least at sf and slow at 70 C. A lower pair W/L raised steering but failed headroom at fs and 0 C.
+     - ``sa`` prints vov_pair_mv (2 I_D/gm) and loop_gain (rows sa_steering, sa_loop_gain)
+   * - S2
+     - The old energy lines were below what their nodes must switch.
+     - high
+     - The energy bench prints the share of every block supply. Its figures, not the plan's lines, are recorded.
+     - ``energy``
+   * - S3
+     - The model's block runs stay schematic while its transistor read uses the extracted column.
+     - medium
+     - The one-column read bench runs on the extracted column, so the model can take stages 2 to 4 from it. The model is not built yet (pending).
+     - ``column_read`` on the extracted column
+   * - S4
+     - The energy bench probed devices, which the extracted column renumbers.
+     - medium
+     - The column has three supplies (vdd_cell, vdd_pch, vdd_sa), and ``korvel`` has one supply port for each block group. No whole-macro bench probes a device.
+     - ``energy`` and ``standby`` on the extracted column
+   * - S5
+     - The old CPU table left out benches and booked the read and energy runs short.
+     - medium
+     - The table below is measured, bench by bench.
+     - table below
+   * - S6
+     - The offset table's root sum of squares was written as 10.4 mV; it is 9.9 mV.
+     - low
+     - Corrected in the plan.
+     - none
+
 CPU time
 --------
 

@@ -1,7 +1,7 @@
 Sense amplifier and output latch
 ================================
 
-Each column of Korvel has one sense amplifier (``sense_amp``) and one output latch (``output_latch``). The sense amplifier is a source-coupled NMOS pair with its gates on ``bl`` and ``blb``, a long NMOS tail switched by ``sae`` and a cross-coupled PMOS load. While ``sae`` is low two PMOS devices hold both outputs at vdd. When ``sae`` rises the tail draws I_SS, the pair steers it towards the side with the higher bitline and the load regenerates the difference. The low output stops near the pair's common source (0.51 V at tt), so the output latch restores it to full swing before the set-reset latch and the ``dout`` buffer.
+Each column of Korvel has one sense amplifier (``sense_amp``) and one output latch (``output_latch``). The sense amplifier is a source-coupled NMOS pair with its gates on ``bl`` and ``blb``, a long NMOS tail switched by ``sae`` and a cross-coupled PMOS load. While ``sae`` is low two PMOS devices hold both outputs at vdd. When ``sae`` rises the tail draws I_SS, the pair steers it towards the side with the higher bitline and the load regenerates the difference. The low output of a small-split read stops near the pair's common source, so the output latch restores it to full swing before the set-reset latch and the ``dout`` buffer.
 
 Sense amplifier
 ---------------
@@ -35,16 +35,16 @@ Sense amplifier
      - 4.6 / 0.13
      - input pair, gate area 0.6 um2
    * - XM5
-     - 0.15 / 1.3
+     - 0.15 / 1.0
      - tail, sets I_SS
    * - XM3, XM4
-     - 7 / 0.3, two fingers
+     - 10 / 0.15, two fingers
      - cross-coupled load
    * - XM6, XM7
      - 0.3 / 0.13
      - reset to vdd while ``sae`` is low
 
-The pair length is the minimum on purpose. The kit's NMOS shows a strong reverse short-channel effect, so VTH,N at L = 0.15 um is about 100 mV higher than at 0.3 um, and at 0.13 um another 20 mV higher at fs, which buys headroom at the top of the input range. The load is the narrowest at L = 0.3 um that keeps the headroom at fs, because its gate and drain make up most of the capacitance on ``sa_q`` and ``sa_qb``. It is drawn in two fingers to halve the drain area. The tail keeps I_SS near 15 uA with a small gate area (0.2 um2). A larger tail couples enough channel charge into the common source on the rising ``sae`` to lift it above vdd, and the tail then needs about 0.3 ns to discharge it before either output moves.
+The pair length is the minimum on purpose. The kit's NMOS shows a strong reverse short-channel effect, so VTH,N at L = 0.15 um is about 100 mV higher than at 0.3 um, and at 0.13 um another 20 mV higher at fs, which buys headroom at the top of the input range. The load is short and wide (10/0.15 um): its gate makes up most of the capacitance on ``sa_q`` and ``sa_qb``, and at 0.15 um it has half the gate area of the first build's 7/0.3 um load for a lower \|VGS,P\|, which keeps the headroom and a loop gain near 2 at fs and 0 C. At 0.13 um the PMOS threshold rises (reverse short-channel effect) and the headroom is lost. It is drawn in two fingers to halve the drain area. The tail sets I_SS near 18.5 uA at tt with a small gate area (0.15 um2); more current slews the outputs faster but costs headroom at fs (failure note "Sense amplifier speed against headroom"). A larger tail couples enough channel charge into the common source on the rising ``sae`` to lift it above vdd, and the tail then needs about 0.3 ns to discharge it before either output moves.
 
 Input common-mode headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -55,9 +55,9 @@ At balance each pair device carries I_SS/2 and its drain sits at VDD - \|VGS,P\|
 
 The bitlines are at vdd when ``sae`` rises, so for a small split Vin,CM equals VDD and the condition becomes \|VGS,P\| <= VTH,N. The ``sa`` testbench evaluates it exactly there, with ``sae`` high and both inputs at VDD, taking VTH,N (with body effect) and \|VGS,P\| from the simulated operating point. The margin must hold at every corner. It is smallest at fs, where VTH,N falls while \|VTP\| rises.
 
-The headroom also sets whether the amplifier regenerates. With the pair in triode its output conductance exceeds the load's transconductance and the amplifier settles at a finite output instead of latching. The testbench therefore prints the loop gain at balance, gm,P / (gds,P + gds,N), which must exceed 1.
+The headroom also sets whether the amplifier regenerates. With the pair in triode its output conductance exceeds the load's transconductance and the amplifier settles at a finite output instead of latching. The testbench therefore prints the loop gain at balance, gm,P / (gds,P + gds,N), which must exceed 1 for regeneration; the project holds it at 1.5 or more (row sa_loop_gain).
 
-A hand estimate at tt takes VTH,N = 0.45 V (L = 0.15 um, source near 0.7 V) and \|VTP\| = 0.38 V with about 20 mV of overdrive for the load, for a margin near 50 mV. The simulation gives VTH,N = 500 mV and \|VGS,P\| = 441 mV, a margin of 59 mV. The other corners are in the results table below.
+A hand estimate at tt takes VTH,N = 0.45 V (L = 0.15 um, source near 0.7 V) and \|VTP\| = 0.38 V with about 20 mV of overdrive for the load, for a margin near 50 mV. The simulation gives VTH,N = 499 mV and \|VGS,P\| = 424 mV, a margin of 76 mV. The other corners are in the results table below.
 
 Full steering
 ~~~~~~~~~~~~~
@@ -75,7 +75,7 @@ For I_SS = 15 uA and Vov = 0.1 V this is 141 mV. The pair runs in moderate inver
 Offset budget
 ~~~~~~~~~~~~~
 
-The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a current-factor sigma of 0.5% um and 0.33% um, each over the square root of the gate area, and a W and L sigma of 4 nm and 2 nm per device. A pair difference is sqrt(2) times one device's. The load's threshold mismatch is referred to the input by gm,P/gm,N (0.81 at tt), and current-factor, W and L mismatch by Vov/2 (50 mV).
+The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a current-factor sigma of 0.5% um and 0.33% um, each over the square root of the gate area, and a W and L sigma of 4 nm and 2 nm per device. A pair difference is sqrt(2) times one device's. The load's threshold mismatch is referred to the input by gm,P/gm,N (1.02 at tt), and current-factor, W and L mismatch by Vov/2 (50 mV).
 
 .. list-table:: Offset budget at tt, 1 sigma
    :header-rows: 1
@@ -84,22 +84,22 @@ The kit gives a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um (PMOS), a curr
      - hand (mV)
    * - pair threshold, 0.6 um2
      - 7.1
-   * - load threshold, 2.1 um2, times 0.81
-     - 1.7
+   * - load threshold, 1.5 um2, times 1.02
+     - 2.6
    * - pair and load current factor
      - 0.5
    * - pair L (1.9% in k'W/L)
      - 1.0
-   * - load L (0.9% in k'W/L)
-     - 0.5
+   * - load L (1.9% in k'W/L)
+     - 0.9
    * - pair L through the threshold (1.06 mV/nm)
      - 3.0
    * - root sum of squares
-     - 8.0
+     - 8.3
    * - simulated at tt, 50 samples, sigma
-     - 7.72
-   * - simulated at fs, 50 samples, sigma
-     - 8.27
+     - 7.54
+   * - simulated at fs, 50 samples, sigma, 0 and 70 C
+     - 7.54 and 7.60
 
 The last hand term comes from the reverse short-channel effect, which makes VTH,N fall by 1.06 mV for each nm of L near 0.15 um (simulated slope at tt). The slope at the present 0.13 um was not simulated, and the hand figures keep the 0.15 um value. With the kit's L sigma of 2 nm it is the second largest contribution, and it is the price of the short pair.
 
@@ -192,7 +192,7 @@ Output latch
      - supply
      -
 
-The first stage restores the amplifier's outputs to full swing. Its inputs are 3 um PMOS devices on ``sa_qb`` and ``sa_q`` (driving ``set`` and ``clear``), wide so that they trip early in the fall of the amplifier output. Their common source is switched by a PMOS on ``sae_n``, which is off while ``sae`` is low, so that in standby the inputs leak through a stack of two off devices. The stage is loaded by a cross-coupled NMOS pair and pulled to vss by two NMOS reset devices while ``sae`` is low. An inverter with an NMOS threshold would not work here, because the low amplifier output stops near the common source (0.51 V at tt and 0.66 V at the fast corner, 1.32 V). The cross-coupled NMOS pair holds both ``set`` and ``clear`` low while both amplifier outputs dip together before the load conducts, so the latch does not switch on that dip. A NOR2 and a NOR3 form the set-reset latch, with ``rst`` on the NOR3 side so that it forces ``dout`` low. Two inverters buffer ``dout`` for a flip-flop's D input and 10 fF of wire.
+The first stage restores the amplifier's outputs to full swing. Its inputs are 1.5 um PMOS devices on ``sa_qb`` and ``sa_q`` (driving ``set`` and ``clear``); 3 um inputs tripped less than 0.03 ns earlier and loaded the amplifier more. Their common source is switched by a PMOS on ``sae_n``, which is off while ``sae`` is low, so that in standby the inputs leak through a stack of two off devices. The stage is loaded by a cross-coupled NMOS pair and pulled to vss by two NMOS reset devices while ``sae`` is low. An inverter with an NMOS threshold would not work here, because the low amplifier output stops near the common source (measured at 0.51 V at tt and 0.66 V at the fast corner with the first build's sizes). The cross-coupled NMOS pair holds both ``set`` and ``clear`` low while both amplifier outputs dip together before the load conducts, so the latch does not switch on that dip. A NOR2 and a NOR3 form the set-reset latch, with ``rst`` on the NOR3 side so that it forces ``dout`` low. One inverter on ``state_n`` drives ``dout`` into a flip-flop's D input and 10 fF of wire.
 
 ``ready`` is an AOI22 of (``set``, ``state``) and (``clear``, ``state_n``) followed by an inverter, where ``state`` drives the ``dout`` buffer and ``state_n`` is its complement in the latch. ``state`` is the output of the NOR3, the last gate to switch when ``set`` rises, and ``state_n`` the last when ``clear`` rises, so ``ready`` rises only once both latch nodes hold the new value and the latch keeps it after ``sae`` falls. ``ready`` does not wait for the ``dout`` buffer, so it can lead ``dout`` by up to two inverter delays. It falls as soon as ``sae`` resets ``set`` and ``clear``. When a read returns the value already held, ``ready`` rises as soon as ``set`` or ``clear`` does.
 
@@ -201,9 +201,9 @@ Testbenches
 
 Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) into 20 fF, drive ``sae`` and ``rst`` through ``sg13g2_buf_2`` from sources with 100 ps edges, and load ``dout`` with an ``sg13g2_dfrbp_1`` D input and 10 fF.
 
-``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. Each decision is checked on ``dout`` after ``sae`` has fallen, so the latch must hold it, and ``ready_margin_ps`` is the time from the latch node switching (``state`` or ``state_n``) to ``ready`` rising, worst of both reads. Before the transients, ``cmrr_hand_db`` is taken from the balance point and an ``.ac`` of the mismatched amplifier gives ``cmrr_ss_db``. A third transient, with the pair mismatched, reads a 12 mV imbalance at VDD and then 50 mV lower and checks that ``dout`` is correct for that small input, and a short fourth one repeats the first read at the lower level for ``cmrr_db``. The next reads a full-swing input as in the macro (bl at VDD and blb settling to 0.1 V, then the reverse) with ``sae`` high for 3 ns, and prints the worse of the two directions as ``sae_to_ready_ns`` and ``sae_to_dout_ns``. The last run repeats it with ``sae`` held 0.5 ns past that ``ready``, as the timing control would hold it, and prints ``decision_fj``, the energy drawn from vdd by the amplifier and latch (the ``dout`` load included) over the second read, less the standby current. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 14 steps (8 uV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
+``benches/sa.sp`` finds the balance point with ``sae`` high and both inputs at VDD, computes the full-steering split, and then runs two reads in one transient (bl high, then blb high) at 1.5 times that split. Each decision is checked on ``dout`` after ``sae`` has fallen, so the latch must hold it, and ``ready_margin_ps`` is the time from the latch node switching (``state`` or ``state_n``) to ``ready`` rising, worst of both reads. Before the transients, ``cmrr_hand_db`` is taken from the balance point and an ``.ac`` of the mismatched amplifier gives ``cmrr_ss_db``. A third transient, with the pair mismatched, reads a 12 mV imbalance at VDD and then 50 mV lower and checks that ``dout`` is correct for that small input, and a short fourth one repeats the first read at the lower level for ``cmrr_db``. The next reads a full-swing input as in the macro (bl at VDD and blb settling to 0.1 V, then the reverse) with ``sae`` high for 3 ns, and prints the worse of the two directions as ``sae_to_ready_ns`` and ``sae_to_dout_ns``. The last run repeats it with ``sae`` held 0.5 ns past that ``ready``, as the timing control would hold it, and prints ``decision_fj``, the energy drawn from vdd by the amplifier and latch (the ``dout`` load included) over the second read, less the standby current. ``benches/offset.sp`` bisects bl - blb over +-64 mV in 11 steps (0.0625 mV resolution), with the higher input at VDD, and takes the sign of ``sa_q - sa_qb`` 4.3 ns after ``sae`` rises as the decision. It prints ``offset_mv``, the signed value of bl - blb at which the decision flips. ``alterparam`` and ``reset`` keep the mismatch sample across the steps.
 
-.. list-table:: sa testbench figures
+.. list-table:: sa testbench figures, each corner at its own temperature
    :header-rows: 1
 
    * - figure
@@ -213,104 +213,104 @@ Both testbenches drive the bitlines through 10 kohm kit resistors (``rhigh``) in
      - fast
      - sf
    * - i_ss_ua
-     - 14.8
-     - 11.3
-     - 9.9
-     - 18.6
-     - 11.3
+     - 18.5
+     - 14.4
+     - 12.2
+     - 23.7
+     - 13.9
    * - vov_pair_mv
-     - 97.5
-     - 109.6
-     - 80.6
-     - 110.8
-     - 83.6
+     - 100.7
+     - 109.7
+     - 84.3
+     - 113.8
+     - 87.3
    * - gm_ratio
-     - 0.81
-     - 0.90
-     - 0.81
-     - 0.78
-     - 0.80
+     - 1.02
+     - 1.07
+     - 1.04
+     - 0.97
+     - 0.99
    * - vth_n_mv
-     - 500
+     - 499
      - 451
-     - 542
+     - 541
      - 444
      - 521
    * - vgs_p_mv
-     - 441
-     - 423
-     - 480
-     - 381
-     - 416
+     - 424
+     - 410
+     - 485
+     - 345
+     - 401
    * - headroom_mv
-     - 59.0
-     - 28.6
-     - 61.3
-     - 63.3
-     - 105.5
+     - 75.7
+     - 41.0
+     - 56.4
+     - 98.0
+     - 119.9
    * - loop_gain
-     - 3.26
-     - 1.18
-     - 4.43
-     - 2.70
-     - 5.84
+     - 4.76
+     - 2.12
+     - 5.05
+     - 4.35
+     - 6.57
    * - split_mv (applied)
-     - 207
+     - 214
      - 233
-     - 171
-     - 235
-     - 177
+     - 179
+     - 241
+     - 185
    * - steer_pct
-     - 99.24
-     - 99.41
-     - 99.14
-     - 99.21
-     - 99.13
+     - 99.30
+     - 99.37
+     - 99.26
+     - 99.26
+     - 99.25
    * - split_sae_to_dout_ns
-     - 1.66
-     - 2.06
-     - 2.72
-     - 1.15
-     - 2.08
+     - 1.32
+     - 1.63
+     - 2.13
+     - 0.92
+     - 1.65
    * - ready_margin_ps
-     - 100
-     - 126
-     - 176
-     - 66
-     - 136
+     - 106
+     - 135
+     - 193
+     - 67
+     - 146
    * - sae_to_ready_ns (full swing)
-     - 1.58
-     - 1.99
-     - 2.50
-     - 1.15
-     - 1.92
+     - 1.39
+     - 1.76
+     - 2.19
+     - 1.01
+     - 1.71
    * - sae_to_dout_ns (full swing)
-     - 1.52
-     - 1.94
-     - 2.48
-     - 1.11
-     - 1.89
+     - 1.39
+     - 1.75
+     - 2.17
+     - 1.01
+     - 1.70
    * - decision_fj
-     - 81
-     - 65
-     - 65
-     - 100
-     - 65
+     - 75
+     - 60
+     - 60
+     - 93
+     - 60
 
 The applied inputs lie within the rails at every corner (``inputs_in_rails`` = 1), and every read, including the 12 mV one and the full-swing ones, decides correctly and holds the decision after ``sae`` falls (``decision_errors``, ``small_errors`` and ``full_errors`` all 0). ``dout`` reaches the rails at 1.08 V and 1.32 V. The figures were made by::
 
     signoff sim signoff/korvel.toml sa --corner tt -j 2
     signoff sim signoff/korvel.toml offset --corner tt --samples 50 -j 2
 
-and the same commands with ``--corner fs`` (both), ``slow``, ``fast`` and ``sf`` (``sa`` only).
+and the same commands with ``--corner fs`` (both), ``slow``, ``fast`` and ``sf`` (``sa`` only), on the sizes of commit 2e525de. The sa bench also runs each corner at 0 and 70 C; the rows hold there too, with the least headroom 4.5 mV and the least loop gain 1.96 at fs and 0 C, and the least steering 99.04% at sf and 70 C.
 
 Limitations
 -----------
 
-The amplifier is still slower than the access budget allows (0.6 ns for ``sae`` to ``dout``). With a full-swing input, ``sae`` to ``ready`` is 1.58 ns at tt and 2.50 ns at slow, down from 2.09 ns and 3.08 ns with the previous sizing (tail 0.33/3 um, load 10/0.3 um, restoring inputs 1.2/0.13 um, ``ready`` taken from ``dout``) in the same testbench. The falling output carries I_SS alone, and the restoring stage trips only after that output has dropped by about \|VTP\|, where the pair is close to triode and the load's gate capacitance has been added. A narrower load would help further but loses headroom and loop gain at fs, where the loop gain is now 1.18.
+The amplifier is slower than the revised cycle budget (0.8 ns from ``sae`` to the restoring stage at slow and 70 C). With a full-swing input, ``sae`` to ``ready`` is 1.39 ns at tt and 2.19 ns at slow, against 1.58 ns and 2.50 ns with the first build's load (7/0.3 um) and tail (0.15/1.3 um) in the same testbench. The falling output carries I_SS alone, and the restoring stage trips only after that output has dropped by about \|VTP\|. More current or a smaller load would help but loses headroom and loop gain at fs and 0 C (failure note "Sense amplifier speed against headroom").
 
-The energy of one decision, amplifier and latch with the ``dout`` load, is 81 fJ at tt with ``sae`` held 0.5 ns past ``ready``, against 94 fJ with the previous sizing under the same conditions. Most of it is the tail current while ``sae`` is high, so the saving in the macro depends on how quickly the timing control drops ``sae`` after the last ``ready``.
+The energy of one decision, amplifier and latch with the ``dout`` load, is 75 fJ at tt with ``sae`` held 0.5 ns past ``ready``. In the whole macro with the extracted column the amplifiers take 0.54 pJ and the latches 0.77 pJ of a 2.65 pJ read (energy bench at tt, commit 2e525de).
 
 At fs and 0 C, where the headroom is 4.5 mV, the small-signal common-mode rejection at balance is 28.8 dB, so a 50 mV droop moves the balance point as far as 1.8 mV of differential input would. The transient figure at the same corner is 37.7 dB.
 
-Standby leakage is above its share. A transient at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low and both inputs at vdd gives 14.4 nA per column for the amplifier and latch, against 17.7 nA with the previous sizing. The stack on the restoring inputs removes their leakage almost completely (0.7 nA left), and most of the rest is spread over the static gates of the latch. Lengthening those gates to 0.2 um saved less than 1 nA per column and cost about 0.2 ns, so it was not done. Sixteen columns draw 0.23 uA, against 0.15 uA for the whole column periphery in the standby budget.
+Standby leakage is above its share. A transient at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low and both inputs at vdd gave 14.4 nA per column for the amplifier and latch with the first build's sizes, against 17.7 nA before them; it was not rerun on the present sizes. The stack on the restoring inputs removes their leakage almost completely (0.7 nA left), and most of the rest is spread over the static gates of the latch. Lengthening those gates to 0.2 um saved less than 1 nA per column and cost about 0.2 ns, so it was not done. In the whole macro at fast (standby bench, commit 2e525de) the amplifiers and write drivers draw 0.065 uA and the latches 0.16 uA.

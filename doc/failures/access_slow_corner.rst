@@ -1,4 +1,6 @@
 Access time over 5 ns at the slow corner
 ========================================
 
-The read bench at the slow corner (``signoff sim`` of the read bench at slow, schematic) gives 5.02 ns at 0 C and 5.18 ns at 70 C from clk to the last dout bit, against the access row's 5 ns. A phase breakdown of the same run (crossings at half supply in the bench's waveform file) puts the selected wordline up 1.6 ns after clk, ``sae`` 0.7 ns after the wordline, the sense amplifier's falling output 1.6 to 1.7 ns after ``sae`` and the last dout 0.9 ns after that. The bitlines have already split by about 1 V when ``sae`` rises, so the input is not the limit: the amplifier's outputs are slewed by I_SS (about 10 uA at slow, from the ``sa`` bench) into the load's gate capacitance, and the ``sa`` bench at slow gives 2.7 ns from ``sae`` to dout. The fix is not made yet. It belongs to the tuning of the sense path (lighter load and restoring inputs within the offset and headroom rows, a faster wordline path), and the row stays in the pending list until then.
+The first build's read bench at the slow corner (``signoff sim``, schematic) gave 5.02 ns at 0 C and 5.18 ns at 70 C from clk to the last dout, against the access row's 5 ns. The selected wordline was up 1.6 ns after clk, ``sae`` 0.7 ns after the wordline, the amplifier's falling output crossed the restoring stage 1.7 ns after ``sae`` and the last dout followed 0.9 ns later. The bitlines had already split by about 1 V at ``sae``, so the amplifier's outputs were slewed by I_SS into the load's gate capacitance.
+
+The wl_en margin stage was removed (act already trails the address by the sequencer's XOR and two gates), ``sae`` was taken from the replica detector instead of ``done``, the load became 10/0.15 um with a 0.15/1.0 um tail, and ``dout`` is driven from ``state_n`` through one inverter. With the extracted column the read at slow takes 4.21 ns at 0 C and 4.34 ns at 70 C (``signoff sim`` of the read bench at slow, commit 2e525de), and the row is met.

@@ -54,3 +54,10 @@ build/layout/column.gds: layout/column.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl >build/layout/magic.log 2>&1
 	@test -s $@
+
+# the own LU.b and wide-metal measurement on the drawn column; fails on any violation
+.PHONY: rules
+rules: build/layout/column.gds
+	$(PYTHON) scripts/rules.py $< column | tee build/layout/rules.txt
+	@grep -qx 'lub_violations = 0' build/layout/rules.txt
+	@grep -qx 'metal_spacing_violations = 0' build/layout/rules.txt

@@ -21,3 +21,5 @@ Every failure but the one at fs (3.6 ns after an edge) sat on a breakpoint of th
 Fix
 ---
 The march's clock is a PWL source listing every edge. The convergence aid stays as well, since it carried sf and fs through: a 10 GOhm shunt from every node to ground and a minimum conductance of 1e-11 S across every junction each add at most 0.1 nA to a node at 1.32 V, against microamperes of cell and driver current, and no figure of the march is a current. The standby and energy benches, which measure currents, keep the default conductances. The march at every corner with both fixes is the CI run recorded in the README.
+
+A later attempt to run the march at the default tolerance is recorded in the failure note "Time step failures at the default tolerance in the march"; the march still runs at reltol=1e-4 with this aid.

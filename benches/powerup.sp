@@ -1,6 +1,11 @@
 * korvel power-up: supply ramp with rst_n low and the clock stopped, state before the first edge
 .include ../spice/korvel.spice
 
+* Convergence aid as in the march: with the extracted column the ramp stopped on 'Timestep too small'
+* at 40 ns at the fast corner (failure note "Time step failure in the power-up ramp"). A 10 GOhm shunt
+* and a gmin of 1e-11 S add at most 0.1 nA a node, and every figure of this bench is a voltage.
+.option gmin=1e-11 rshunt=1e10
+
 * supplies ramp together
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vbench vbench 0 pwl(0 0 100n {vdd})

@@ -93,7 +93,7 @@ Departures from the plan
 
 A 16-cell bitline is light (about 14 fF with the drawn column's 6.5 fF of wire) and the cell's read current is near 45 uA at tt, so a data bitline discharges by about 1 V in the 0.5 ns that the replica loop needs to end the wordline. The split at sae is about 1 V at every corner instead of the planned 130 to 300 mV, and the bitline swing at the end of a read is the full supply instead of the planned 0.4 V. The split row is met by a wide margin, but every read costs the full bitline charge, and the sense amplifier sees a full-swing input, so its delay is set by I_SS slewing its output nodes rather than by regeneration. The read energy row stays unmet (failure note "Read energy over 2 pJ").
 
-The cycle budgets of the revised plan (1.0, 0.4, 0.8 and 0.3 ns at slow and 70 C) are missed in every stage. The read at slow and 70 C with the extracted column takes 1.47, 0.57, 1.93 and 0.46 ns, 4.34 ns in all, which meets the access row's 5 ns but not the plan's 4.0 ns for the extracted column (``signoff sim`` of the read bench at slow, commit 2e525de). Stage 3 is bound by the sense amplifier's headroom (failure note "Sense amplifier speed against headroom"); stage 1 is the sequencer's flip-flop and XOR, the matched act path and the wordline driver, and was not shortened further.
+The cycle budgets of the revised plan (1.0, 0.4, 0.8 and 0.3 ns at slow and 70 C) are missed in every stage. The read at slow and 70 C with the extracted column takes 1.47, 0.63, 1.94 and 0.46 ns, 4.41 ns in all, which meets the access row's 5 ns but not the plan's 4.0 ns for the extracted column (CI run of commit dd00b24). Stage 3 is bound by the sense amplifier's headroom (failure note "Sense amplifier speed against headroom"); stage 1 is the sequencer's flip-flop and XOR, the matched act path and the wordline driver, and was not shortened further.
 
 Crossings of the ranges
 -----------------------

@@ -140,12 +140,12 @@ The first build was read as a designer reads it, with benches rerun at other cor
    * - N1
      - Read access was 5.18 ns at slow and 70 C on the schematic, over the 5 ns row before any extraction.
      - high
-     - The wl_en margin stage is gone (act already trails the address by the sequencer's XOR and two gates), ``sae`` comes from the replica detector two gates ahead of ``done``, the load is 10/0.15 um with a 0.15/1.0 um tail, and the output latch drives ``dout`` from ``state_n`` through one inverter. With the extracted column the read is 4.34 ns at slow and 70 C (``signoff sim`` of the read bench at slow, commit 2e525de): clk to wordline 1.47 ns, wordline to ``sae`` 0.57 ns, ``sae`` to the restoring stage 1.93 ns and on to the last dout 0.46 ns. The row is met. The stage budgets of 1.0, 0.4, 0.8 and 0.3 ns are not: stage 3 is the amplifier's output slewing into its load, and more I_SS or a smaller load fails the headroom and loop-gain rows at fs and 0 C (failure note "Sense amplifier speed against headroom").
+     - The wl_en margin stage is gone (act already trails the address by the sequencer's XOR and two gates), ``sae`` comes from the replica detector two gates ahead of ``done``, the load is 10/0.15 um with a 0.15/1.0 um tail, and the output latch drives ``dout`` from ``state_n`` through one inverter. With the extracted column the read is 4.41 ns at slow and 70 C (CI run of commit dd00b24): clk to wordline 1.47 ns, wordline to ``sae`` 0.63 ns, ``sae`` to the restoring stage 1.94 ns and on to the last dout 0.46 ns. The row is met. The stage budgets of 1.0, 0.4, 0.8 and 0.3 ns are not: stage 3 is the amplifier's output slewing into its load, and more I_SS or a smaller load fails the headroom and loop-gain rows at fs and 0 C (failure note "Sense amplifier speed against headroom").
      - ``read`` prints the four stage times at every corner and both temperature ends (rows access, access_stretch)
    * - N2
      - Read energy was 2.88 pJ at tt against 2 pJ.
      - high
-     - Three attempts, each recorded in the failure note "Read energy over 2 pJ": leaner latch and timing drivers (2.52 pJ, schematic), the extracted column with the faster timing (2.65 pJ), and a weaker cell with a third of the load's gate area (2.45 pJ on the schematic, at the cost of headroom at fs). The row stays unmet and in the pending list.
+     - Three attempts, each recorded in the failure note "Read energy over 2 pJ": leaner latch and timing drivers (2.52 pJ, schematic), the extracted column with the faster timing (2.65 pJ), and a weaker cell with a third of the load's gate area (2.45 pJ on the schematic, at the cost of headroom at fs). The CI run of commit dd00b24 gives 2.67 pJ with the extracted column. The row stays unmet and in the pending list.
      - ``energy`` prints every share from block supplies (row read_energy)
    * - N3
      - The bitlines swing about 1 V at every corner, so the amplifier only slews and the swing costs most of the precharge energy.
@@ -175,7 +175,7 @@ The first build was read as a designer reads it, with benches rerun at other cor
    * - N8
      - Standby was 1.06 uA at fast with no breakdown by block.
      - low
-     - The standby bench prints the share of each block supply. The sequencer's kit cells are the largest leaker (0.38 of 1.04 uA at fast, commit 2e525de), ahead of the 256 cells (0.23 uA); the stretch row stays missed.
+     - The standby bench prints the share of each block supply. The sequencer's kit cells are the largest leaker (0.38 of 1.04 uA at fast, CI run of commit dd00b24), ahead of the 256 cells (0.23 uA); the stretch row stays missed.
      - ``standby`` (row standby, standby_stretch)
    * - S1
      - In weak inversion the pair steers at most 98.6% of the tail at 1.5 times the square-law split.
@@ -211,41 +211,62 @@ The first build was read as a designer reads it, with benches rerun at other cor
 CPU time
 --------
 
-Finding R6 asked for the CPU time of the whole-macro benches before the full march. The times below are the user CPU time of ``signoff sim`` of one bench at one corner on the schematic, measured with ``/usr/bin/time``, one ngspice thread a run, with several runs sharing the machine's 8 cores. Each bench's ``minutes`` in the configuration (march 120, read 45, energy 20, standby 6, powerup 3) is two to seven times the slowest time measured, the larger factors on the short benches, whose corners other than tt and slow were not timed.
+Finding N7 asks for every bench's measured time and the CI run's time. The figures below come from the CI run of commit dd00b24 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-26, the machine otherwise idle, 8 cores): the time from each run's deck being written to its log being closed, one ngspice thread a run. With the cores shared that is the run's CPU time to within the time it waited for a core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
 
    * - bench
-     - typical corner
-     - slow corner
-     - run
-   * - march, four cycles
-     - not run
-     - 6.3 min
-     - a four-cycle cut of the march deck at commit a963296 (the cut was not kept)
-   * - march, 64 cycles
-     - 61.2 min
-     - 59.3 min
-     - tt: by hand, ngspice on the deck and netlist that ``signoff sim`` wrote, with the clock typed as the same list of edges that commit b461134 carries (bit_errors 0, bits_read 512, write_overlap_ps 0); slow, fast (53.0 min), sf (55.8 min) and fs (54.7 min): ``signoff sim`` with the convergence aid but the clock still a pulse source (failure note "Time step failures at clock edges in the march")
-   * - read (0 and 70 C)
-     - 16.2 min
-     - 17.5 min
-     - commit 95d6566, whose circuit is the present one
-   * - energy
-     - 6.9 min
-     - 7.8 min
-     - commit 95d6566, whose circuit is the present one
+     - runs
+     - CPU-minutes in all
+     - longest run, minutes
+   * - march (reltol=1e-4)
+     - 5
+     - 223.4
+     - 47.0
+   * - read (0 and 70 C, and the slow corner's own run)
+     - 11
+     - 30.2
+     - 3.1
+   * - offset (tt, fs at 0 and 70 C)
+     - 150
+     - 27.5
+     - 0.25
    * - standby
-     - 1.6 min
-     - 2.0 min
-     - commit 95d6566, whose circuit is the present one
+     - 5
+     - 8.8
+     - 2.1
+   * - energy
+     - 1
+     - 5.0
+     - 5.0
+   * - sa (0 and 70 C)
+     - 15
+     - 3.6
+     - 0.27
+   * - column_read (10 samples at fs)
+     - 10
+     - 2.5
+     - 0.28
    * - powerup
-     - 0.5 min
-     - 0.4 min
-     - commit 95d6566, whose circuit is the present one
+     - 2
+     - 1.5
+     - 0.75
+   * - write
+     - 5
+     - 0.7
+     - 0.14
+   * - snm
+     - 150
+     - under 1
+     - under 0.01
+   * - column_rw (column configuration, five corners)
+     - 5
+     - 7.6
+     - 1.6
+   * - column_rw under the planted circuit fault
+     - 5
+     - 7.1
+     - 1.5
 
-The 64-cycle march takes 53 to 62 CPU-minutes at every corner, over the 45 CPU-minutes allowed a march run, so this is a finding. Its cause is the size of the transient: about 3,000 PSP transistors, each with about four internal nodes (14,871 solution vectors, 12,960 of them inside devices), solved with KLU over 3.39 us at reltol=1e-4, the tolerance that the time step failures made necessary (failure note "Time step failures with the default tolerance"). The pattern is not shortened to hide it: 16 rows, two patterns and every bit stay. The way left is the model, once built, for quick checks of the logic around the array; the transistor march stays the sign-off.
-
-The whole CI run of commit 6a112ec on a clean clone (``.ci/run`` with an empty HOME, 2026-12-25, the machine otherwise idle) took 62.6 minutes of wall time and 370 CPU-minutes on the 8 cores: within the 75 minutes allowed a CI run, but twice the 30 minutes that the specification aims at. An earlier run of commit b461134 took 77.7 minutes while a hand-run march shared the machine for its first 23 minutes. The cause is the march: the five march runs, 53 to 62 CPU-minutes each, start only after the read bench's ten runs have held the cores for about 13 minutes, so the march alone sets the end of the run. Coming nearer 30 minutes needs a march of fewer transistor-minutes, which waits for the model and the tuning of the sense path.
+The whole run took 57.0 minutes of wall time and 318 CPU-minutes (user time of ``.ci/run``), within CI's limit of 120 minutes a run on this machine. Its power-up bench stopped at the fast corner (failure note "Time step failure in the power-up ramp"); the fixed bench takes under a minute a corner. Two targets are missed. Each march takes 43 to 47 CPU-minutes against 30, because it still runs at reltol=1e-4: at the default tolerance it stopped at four of the five corners (failure note "Time step failures at the default tolerance in the march"). The whole run's 318 CPU-minutes are over the 220 that a 2-core machine ends within CI's limit, so on such a machine the run would take about 160 minutes and not land. The march is 70% of it. The read bench, cut to two reads from cells loaded with ``.ic``, fell from about 8 to 2.7 CPU-minutes a run, the energy bench from 6.9 to 5.0, and the offset search to 11 halvings.

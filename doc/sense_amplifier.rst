@@ -309,8 +309,8 @@ Limitations
 
 The amplifier is slower than the revised cycle budget (0.8 ns from ``sae`` to the restoring stage at slow and 70 C). With a full-swing input, ``sae`` to ``ready`` is 1.39 ns at tt and 2.19 ns at slow, against 1.58 ns and 2.50 ns with the first build's load (7/0.3 um) and tail (0.15/1.3 um) in the same testbench. The falling output carries I_SS alone, and the restoring stage trips only after that output has dropped by about \|VTP\|. More current or a smaller load would help but loses headroom and loop gain at fs and 0 C (failure note "Sense amplifier speed against headroom").
 
-The energy of one decision, amplifier and latch with the ``dout`` load, is 75 fJ at tt with ``sae`` held 0.5 ns past ``ready``. In the whole macro with the extracted column the amplifiers take 0.54 pJ and the latches 0.77 pJ of a 2.65 pJ read (energy bench at tt, commit 2e525de).
+The energy of one decision, amplifier and latch with the ``dout`` load, is 75 fJ at tt with ``sae`` held 0.5 ns past ``ready``. In the whole macro with the extracted column the amplifiers take 0.54 pJ and the latches 0.77 pJ of a 2.67 pJ read (energy bench at tt, CI run of commit dd00b24).
 
 At fs and 0 C, where the headroom is 4.5 mV, the small-signal common-mode rejection at balance is 28.8 dB, so a 50 mV droop moves the balance point as far as 1.8 mV of differential input would. The transient figure at the same corner is 37.7 dB.
 
-Standby leakage is above its share. A transient at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low and both inputs at vdd gave 14.4 nA per column for the amplifier and latch with the first build's sizes, against 17.7 nA before them; it was not rerun on the present sizes. The stack on the restoring inputs removes their leakage almost completely (0.7 nA left), and most of the rest is spread over the static gates of the latch. Lengthening those gates to 0.2 um saved less than 1 nA per column and cost about 0.2 ns, so it was not done. In the whole macro at fast (standby bench, commit 2e525de) the amplifiers and write drivers draw 0.065 uA and the latches 0.16 uA.
+Standby leakage is above its share. A transient at the fast corner (1.32 V, 70 C) with ``sae`` and ``rst`` low and both inputs at vdd gave 14.4 nA per column for the amplifier and latch with the first build's sizes, against 17.7 nA before them; it was not rerun on the present sizes. The stack on the restoring inputs removes their leakage almost completely (0.7 nA left), and most of the rest is spread over the static gates of the latch. Lengthening those gates to 0.2 um saved less than 1 nA per column and cost about 0.2 ns, so it was not done. In the whole macro at fast (standby bench, CI run of commit dd00b24) the amplifiers and write drivers draw 0.065 uA and the latches 0.16 uA.

@@ -39,4 +39,4 @@ The deck of run 10 (reltol=1e-3 set in the deck, step limit 0.25 ns, gmin=1e-10,
 
 Fix
 ---
-None that holds at every corner. The march stays at reltol=1e-4 with the aid of the failure note "Time step failures at clock edges in the march" and the clock as an edge list, which ran through at tt on the present circuit in 43 CPU-minutes (``signoff sim`` at tt, commit 2e525de with the extracted column). The march's target of 30 CPU-minutes a corner is not met, and the CI run's CPU time is recorded in the design review.
+None that holds at every corner. The march stays at reltol=1e-4 with the aid of the failure note "Time step failures at clock edges in the march" and the clock as an edge list, which ran through at every corner on the present circuit in 43 to 47 CPU-minutes (CI run of commit dd00b24, extracted column). The march's target of 30 CPU-minutes a corner is not met, and the CI run's CPU time is recorded in the design review.

@@ -19,7 +19,7 @@ The read_energy row asks for at most 2 pJ per 16-bit read at tt. The energy benc
      - 2.52
      - 0.32, 0.08, 0.55, 0.24, 0.55, 0.77
    * - 2
-     - the drawn column extracted in all 16 places, ``sae`` from the replica detector, no wl_en margin stage (commit 2e525de)
+     - the drawn column extracted in all 16 places, ``sae`` from the replica detector, no wl_en margin stage (``signoff sim`` on the working tree of commit 2e525de; the CI run of commit dd00b24 gives 2.67 pJ with the same shares to 0.01 pJ)
      - 2.65
      - 0.32, 0.11, 0.58, 0.33, 0.54, 0.77
    * - 3

@@ -1,7 +1,7 @@
 Sense amplifier speed against headroom
 ======================================
 
-The revised plan gives the amplifier 0.8 ns from ``sae`` to the restoring stage at slow and 70 C. The first build took 1.7 ns there, and the load and tail chosen now take 1.93 ns in the whole macro with the extracted column (``signoff sim`` of the read bench at slow, commit 2e525de). The input is not the limit: the split at ``sae`` is near 1 V at every corner. The falling output is slewed by I_SS (about 10 uA at slow and 70 C) into about 20 fF, most of it the opposite load device's gate, and the restoring stage trips only once that output is about \|VTP\| below vdd.
+The revised plan gives the amplifier 0.8 ns from ``sae`` to the restoring stage at slow and 70 C. The first build took 1.7 ns there, and the load and tail chosen now take 1.94 ns in the whole macro with the extracted column (CI run of commit dd00b24). The input is not the limit: the split at ``sae`` is near 1 V at every corner. The falling output is slewed by I_SS (about 10 uA at slow and 70 C) into about 20 fF, most of it the opposite load device's gate, and the restoring stage trips only once that output is about \|VTP\| below vdd.
 
 Both ways to speed it up cost the headroom row. Sweeps of the ``sa`` bench (schematic, the corner's own supply and both temperature ends) gave, with the pair at 4.6/0.13 um:
 
@@ -12,4 +12,4 @@ Both ways to speed it up cost the headroom row. Sweeps of the ``sa`` bench (sche
 
 A shorter load has less gate capacitance for the same W/L, but the kit's PMOS shows a reverse short-channel effect, so its threshold rises at 0.13 um and the headroom falls. More tail current adds n Ut ln 2 to \|VGS,P\| for each doubling. A wider restoring stage (1.5, 2 and 3 um inputs) changed the stage by less than 0.03 ns in the one-column read bench.
 
-The chosen sizes keep every sense-amplifier row at every corner and both temperature ends and meet the access row with the extracted column (4.34 ns at slow and 70 C). The stage budget stays missed and is recorded in the design review. A second tail switched by a delayed ``sae`` would slew the outputs without touching the balance point, but needs a new line through the drawn column and was not tried.
+The chosen sizes keep every sense-amplifier row at every corner and both temperature ends and meet the access row with the extracted column (4.41 ns at slow and 70 C in the same CI run). The stage budget stays missed and is recorded in the design review. A second tail switched by a delayed ``sae`` would slew the outputs without touching the balance point, but needs a new line through the drawn column and was not tried.

@@ -32,43 +32,55 @@ Korvel is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP 
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`, which calls `signoff run signoff/korvel.toml`) of commit b461134 on a clean clone on 2026-12-25; the CI run of commit 6a112ec, which changed only documents and the pending list, gave the same table. Every figure is from the schematic netlists: xschem leaf cells, SPICE assemblies and the sequencer's gate netlist on the kit's transistor cells. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet. "Worst" is the worst value over the corners, temperatures and samples that the row covers. The stretch rows are goals beyond the specification's limits; signoff reports their misses as notes, not as failures. Rows marked not measured have no bench yet and are listed in `signoff/pending`.
+The figures below come from the CI run of commit dd00b24 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 57 minutes on 8 cores), which runs `signoff run` on `signoff/column.toml` and `signoff/korvel.toml`. That run ended SIGNOFF OPEN for the column and SIGNOFF FAIL for the macro, because its power-up bench stopped on a time step at the fast corner. The power-up rows below come instead from `signoff sim` of the power-up bench at slow and fast on commit 1fa2fce, which adds a convergence aid to that deck and changes nothing else (failure note "Time step failure in the power-up ramp"). "Extracted" means the drawn column's extracted netlist (capacitance only) in all 16 places of the schematic array, with every other block from its schematic; "schematic" means a bench of schematic cells alone. The stretch rows gate nothing. Rows marked not built are in `signoff/pending`.
 
-| row | figure | limit | worst (where) | status |
-|---|---|---|---|---|
-| access | read.access_ns | at most 5 ns | 5.1845 ns (slow temp=70) | missed on the schematic |
-| split | read.split_mv | at least 100 mV | 1028.2 mV (slow) | met on the schematic |
-| offset | offset.offset_mv | at most 12 mV | 7.7154 mV (tt, sigma of 50 samples) | met on the schematic |
-| read_snm | snm.read_snm_mv | at least 100 mV | 148.25 mV (fast sample 6) | met on the schematic |
-| write_margin | write.margin_mv | at least 250 mV | 368.48 mV (slow) | met on the schematic |
-| standby | standby.idd_ua | at most 1.5 uA | 1.0569 uA (fast) | met on the schematic |
-| read_energy | energy.read_pj | at most 2 pJ | 2.8845 pJ (tt) | missed on the schematic |
-| standby_stretch | standby.idd_ua | at most 0.75 uA | 1.0569 uA (fast) | missed on the schematic (stretch) |
-| access_stretch | read.access_ns | at most 3 ns | 5.1845 ns (slow temp=70) | missed on the schematic (stretch) |
-| function_tt | march.bit_errors | at most 0 | 0 (tt) | met on the schematic |
-| function | march.bit_errors | at most 0 | 0 (tt) | met on the schematic |
-| function_bits | march.bits_read | at least 512 | 512 (tt) | met on the schematic |
-| model_access | model.access_error_pct | at most 15 % | none | not measured |
-| logic_bench | logic.failures | at most 0 | none | not measured |
-| logic_reads | logic.reads_checked | at least 32 | none | not measured |
-| logic_reset | logic.reset_unknowns | at most 0 | none | not measured |
-| flow_route | flow.route_violations | at most 0 | none | not measured |
-| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 ns | none | not measured |
-| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 ns | none | not measured |
-| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 ns | none | not measured |
-| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 ns | none | not measured |
-| sa_headroom | sa.headroom_mv | at least 0 mV | 28.572 mV (fs) | met on the schematic |
-| sa_steering | sa.steer_pct | at least 99 % | 99.131 % (sf) | met on the schematic |
-| offset_fs | offset.offset_mv | at most 12 mV | 8.274 mV (fs, sigma of 50 samples) | met on the schematic |
-| sa_latch_set | sa.decision_errors | at most 0 errors | 0 errors (tt) | met on the schematic |
-| ready_after_latch | sa.ready_margin_ps | at least 0 ps | 66.17 ps (fast) | met on the schematic |
-| write_overlap | march.write_overlap_ps | at most 0 ps | 0 ps (tt) | met on the schematic |
-| powerup_precharge | powerup.pch_n_pct | at most 10 % | 5.2077e-05 % (fast) | met on the schematic |
-| powerup_wordlines | powerup.wl_max_pct | at most 10 % | 7.8452e-05 % (fast) | met on the schematic |
-| powerup_sae | powerup.sae_pct | at most 10 % | 0.00011199 % (fast) | met on the schematic |
-| powerup_dout | powerup.dout_max_pct | at most 10 % | 0.00026619 % (fast) | met on the schematic |
+### The macro (`signoff/korvel.toml`)
 
-The open rows and parts are listed in `signoff/pending`, which CI prints.
+| row | figure | limit | worst (where) | netlist | status |
+|---|---|---|---|---|---|
+| access | read.access_ns | at most 5 ns | 4.413 ns (slow, 70 C) | extracted | met |
+| split | read.split_mv | at least 100 mV | 1013 mV (slow) | extracted | met |
+| offset | offset.offset_mv | at most 12 mV | 7.54 mV (tt, sigma of 50 samples) | schematic | met |
+| read_snm | snm.read_snm_mv | at least 100 mV | 148.3 mV (fast, sample 6) | schematic | met |
+| write_margin | write.margin_mv | at least 250 mV | 368.5 mV (slow) | schematic | met |
+| standby | standby.idd_ua | at most 1.5 uA | 1.040 uA (fast) | extracted | met |
+| read_energy | energy.read_pj | at most 2 pJ | 2.665 pJ (tt) | extracted | missed, pending |
+| standby_stretch | standby.idd_ua | at most 0.75 uA | 1.040 uA (fast) | extracted | missed (stretch) |
+| access_stretch | read.access_ns | at most 3 ns | 4.413 ns (slow, 70 C) | extracted | missed (stretch) |
+| function_tt | march.bit_errors | at most 0 | 0 (tt) | extracted | met |
+| function | march.bit_errors | at most 0 | 0 (every corner) | extracted | met |
+| function_bits | march.bits_read | at least 512 | 512 (every corner) | extracted | met |
+| model_access | model.access_error_pct | at most 15 % | none | | not built, pending |
+| logic_bench, logic_reads, logic_reset | logic.* | | none | | not built, pending |
+| flow_route, flow_setup_*, flow_hold_* | flow.* | | none | | not built, pending |
+| sa_headroom | sa.headroom_mv | at least 0 mV | 4.46 mV (fs, 0 C) | schematic | met |
+| sa_loop_gain | sa.loop_gain | at least 1.5 | 1.96 (fs, 0 C) | schematic | met |
+| sa_steering | sa.steer_pct | at least 99 % | 99.04 % (sf, 70 C) | schematic | met |
+| offset_fs | offset.offset_mv | at most 12 mV | 7.60 mV (fs, 70 C, sigma of 50 samples) | schematic | met |
+| sa_latch_set | sa.decision_errors | at most 0 | 0 (every corner) | schematic | met |
+| ready_after_latch | sa.ready_margin_ps | at least 0 ps | 67 ps (fast) | schematic | met |
+| write_overlap | march.write_overlap_ps | at most 0 ps | 0 ps (every corner) | extracted | met |
+| column_read_errors | column_read.wrong_reads | at most 0 | 0 (fs, every one of 10 samples) | extracted | met |
+| powerup_precharge | powerup.pch_n_pct | at most 10 % | 6.0e-05 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
+| powerup_wordlines | powerup.wl_max_pct | at most 10 % | 7.8e-05 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
+| powerup_sae | powerup.sae_pct | at most 10 % | 1.4e-04 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
+| powerup_dout | powerup.dout_max_pct | at most 10 % | 2.7e-04 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
+
+In the same CI run the read at slow and 70 C takes 1.47 ns from clk to the far wordline, 0.63 ns to sense enable, 1.94 ns to the restoring stage and 0.46 ns to the last dout, with a bitline split of 1.01 V at sense enable and a swing of 1.16 V by the end of the read (extracted). The read energy divides into sequencer 0.32 pJ, predecoders and wordline drivers 0.11, timing control and replica column 0.59, precharge 0.33, sense amplifiers and write drivers 0.54 and output latches 0.77. Standby at fast divides into sequencer 0.38 uA, bit cells 0.23, output latches 0.16, precharge 0.09, sense amplifiers and write drivers 0.07, timing control 0.06 and row periphery 0.05.
+
+### The drawn column (`signoff/column.toml`)
+
+| item | result |
+|---|---|
+| DRC (the kit's KLayout deck) | 0 errors |
+| LVS | matched, 112 devices, 26 ports |
+| area | 217.1 um2 (4.98 by 43.6 um) |
+| column_function (column_rw.bit_errors, at most 0) | 0 at every corner, extracted |
+| column_bits (column_rw.bits_read, at least 32) | 32 at every corner, extracted |
+| column_lub, column_metal_spacing | not judged by signoff, pending with a `tool:` reason; `make rules` in CI measures 0 LU.b and 0 wide-metal violations, and 12.4 um to the farthest tie |
+| planted faults | both caught: a dropped bitline contact (LVS) and exchanged amplifier outputs (column_function at every corner) |
+
+![drawn column](doc/column_layout.png)
 
 ## Set-up and use
 

@@ -41,30 +41,25 @@ proc gap {w} { return [expr {$w < 0.3 ? 0.14 : 0.11}] }
 proc up {v} { return [expr {ceil($v * 200.0 - 1e-6) / 200.0}] }
 
 # contacts with their metal pads
+proc pad {layer x y long short horizontal} {
+    if {!$horizontal} { lassign [list $short $long] long short }
+    r $layer [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+}
+proc cut {layer x y} { r $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 proc via1 {x y {horizontal 1}} {
-    if {$horizontal} {
-        r m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-        r m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    } else {
-        r m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-        r m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    }
-    r via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad m1 $x $y 0.15 0.105 $horizontal
+    pad m2 $x $y 0.145 0.1 $horizontal
+    cut via1 $x $y
 }
 proc via2 {x y {horizontal 1}} {
-    if {$horizontal} {
-        r m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-        r m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    } else {
-        r m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-        r m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    }
-    r via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad m2 $x $y 0.145 0.1 $horizontal
+    pad m3 $x $y 0.145 0.1 $horizontal
+    cut via2 $x $y
 }
 proc via3 {x y} {
-    r m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    r m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    r via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad m3 $x $y 0.145 0.1 0
+    pad m4 $x $y 0.145 0.1 0
+    cut via3 $x $y
 }
 proc cont {type x1 y1 x2 y2} { r $type $x1 $y1 $x2 $y2 }
 proc m1v {x y0 y1} { r m1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1 }

@@ -61,6 +61,16 @@ proc via3 {x y} {
     pad m4 $x $y 0.145 0.1 0
     cut via3 $x $y
 }
+# a gate contact taken up to a labelled metal3 line across the column
+proc gate_line {x y name} {
+    global cell_w
+    via1 $x $y
+    r m1 $x [expr {$y - 0.105}] [expr {$x + 0.30}] [expr {$y + 0.105}]
+    r m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.575}] [expr {$y + 0.1}]
+    via2 [expr {$x + 0.43}] $y
+    r m3 0 [expr {$y - 0.105}] $cell_w [expr {$y + 0.105}]
+    lab $name m3 0.1 $y
+}
 proc cont {type x1 y1 x2 y2} { r $type $x1 $y1 $x2 $y2 }
 proc m1v {x y0 y1} { r m1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1 }
 proc m1h {y x0 x1} { r m1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}] }
@@ -284,12 +294,7 @@ r poly [expr {$g1 - $pch_l / 2.0}] [expr {$y + 0.22}] [expr {$g3 + $pch_l / 2.0}
 set pg_x [expr {$c2 + 0.18}]
 set pg_y [expr {$y + 0.42}]
 pcon $pg_x $pg_y
-via1 $pg_x $pg_y
-r m1 $pg_x [expr {$pg_y - 0.105}] [expr {$pg_x + 0.30}] [expr {$pg_y + 0.105}]
-r m2 [expr {$pg_x - 0.145}] [expr {$pg_y - 0.1}] [expr {$pg_x + 0.575}] [expr {$pg_y + 0.1}]
-via2 [expr {$pg_x + 0.43}] $pg_y
-r m3 0 [expr {$pg_y - 0.105}] $cell_w [expr {$pg_y + 0.105}]
-lab pch_n m3 0.1 $pg_y
+gate_line $pg_x $pg_y pch_n
 via1 $c1 $y
 r m1 [expr {$c1 - 0.25}] [expr {$y - 0.105}] $c1 [expr {$y + 0.105}]
 r m2 [expr {$blv_x - 0.1}] [expr {$y - 0.1}] [expr {$c1 + 0.1}] [expr {$y + 0.1}]
@@ -322,12 +327,7 @@ set hl [expr {$drv_l / 2.0}]
 set din_y [expr {$yp + $invp_w / 2.0 - 0.02 + 0.18 + 0.105}]
 r poly [expr {$dg3 - $hl}] $yd [expr {$dg3 + $hl}] $din_y
 pcon $dg3 $din_y
-via1 $dg3 $din_y
-r m1 $dg3 [expr {$din_y - 0.105}] [expr {$dg3 + 0.30}] [expr {$din_y + 0.105}]
-r m2 [expr {$dg3 - 0.145}] [expr {$din_y - 0.1}] [expr {$dg3 + 0.575}] [expr {$din_y + 0.1}]
-via2 [expr {$dg3 + 0.43}] $din_y
-r m3 0 [expr {$din_y - 0.105}] $cell_w [expr {$din_y + 0.105}]
-lab din m3 0.1 $din_y
+gate_line $dg3 $din_y din
 
 # din_n
 set dn_x [expr {$dg2 + 0.035}]

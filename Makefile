@@ -2,10 +2,9 @@ CELLS := bitcell replica_cell precharge write_driver sense_amp output_latch \
          predecoder wordline_driver timing_control
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-TYPED := $(addprefix xschem/src/,predecoder.spice wordline_driver.spice timing_control.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer clean
+.PHONY: all netlists sequencer clean
 
 all: netlists sequencer layout
 
@@ -17,9 +16,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@
-
-schematics:
-	$(PYTHON) xschem/mksch.py $(TYPED)
 
 clean:
 	rm -rf build
@@ -38,7 +34,6 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.json scripts/gates2sp
 
 .PHONY: test march
 test: netlists
-	$(PYTHON) xschem/mksch.py --check $(TYPED)
 	$(PYTHON) -m pytest -q tests
 
 march: all
@@ -61,3 +56,14 @@ rules: build/layout/column.gds
 	$(PYTHON) scripts/rules.py $< column | tee build/layout/rules.txt
 	@grep -qx 'lub_violations = 0' build/layout/rules.txt
 	@grep -qx 'metal_spacing_violations = 0' build/layout/rules.txt
+
+# datasheet curves: standby against temperature at tt and fast, access and read energy against
+# supply at tt, all on the extracted column; the PNGs under doc/ are committed
+.PHONY: curves
+curves: all
+	@mkdir -p build/curves
+	signoff sim signoff/korvel.toml standby --corner tt,fast --at temp=0,10,20,30,40,50,60,70 \
+	  --out build/curves/standby >build/curves/standby.log
+	signoff sim signoff/korvel.toml read energy --corner tt --at vdd=1.08,1.14,1.2,1.26,1.32 \
+	  --out build/curves/supply >build/curves/supply.log
+	$(PYTHON) scripts/curves.py build/curves doc

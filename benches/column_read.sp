@@ -3,8 +3,12 @@
 .include ../spice/column.spice
 .include ../spice/replica_column.spice
 
-* supplies
+* supplies; the column, its latch and the self-timing are fed apart to give their shares
 vsupply vdd 0 {vdd}
+vcolumn vdd_column 0 {vdd}
+vlatch vdd_latch 0 {vdd}
+vtiming vdd_timing 0 {vdd}
+vrow vdd_row 0 {vdd}
 vbench vbench 0 {vdd}
 
 * act, we_q and rst as the sequencer drives them, through kit buffers
@@ -19,7 +23,7 @@ xdinbuf din din_src vbench 0 sg13g2_buf_2
 xrstbuf rst rst_src vbench 0 sg13g2_buf_2
 
 * row 15: its driver, the cell of this column and the gates of the other 15
-xdriver vdd vdd wl_en wl15 vdd 0 wordline_driver
+xdriver vdd vdd wl_en wl15 vdd_row 0 wordline_driver
 xrowload0 0 vdd wl15 vdd 0 replica_cell
 xrowload1 0 vdd wl15 vdd 0 replica_cell
 xrowload2 0 vdd wl15 vdd 0 replica_cell
@@ -37,15 +41,15 @@ xrowload13 0 vdd wl15 vdd 0 replica_cell
 xrowload14 0 vdd wl15 vdd 0 replica_cell
 
 * the data column, rows 0 to 14 closed
-xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pch_n wen din sae sa_q sa_qb vdd vdd vdd 0 column
-xlatch sa_q sa_qb sae rst dout ready vdd 0 output_latch
-xflop flop_q flop_qn 0 dout vdd vdd 0 sg13g2_dfrbp_1
+xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pch_n wen din sae sa_q sa_qb vdd_column vdd_column vdd_column 0 column
+xlatch sa_q sa_qb sae rst dout ready vdd_latch 0 output_latch
+xflop flop_q flop_qn 0 dout vbench vbench 0 sg13g2_dfrbp_1
 xcdout dout 0 cparasitic c=10f
 
 * self-timing, the other 15 latches ready
-xreplica wl_en pch_n rbl rwl vdd 0 replica_column
+xreplica wl_en pch_n rbl rwl vdd_timing 0 replica_column
 xtiming act we_q rst rbl rwl ready vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ wl_en pch_n sae wen vdd 0 timing_control
++ wl_en pch_n sae wen vdd_timing 0 timing_control
 
 * the other 15 columns on sae, pch_n, wen and wl_en: gate area at about 9 fF/um2 plus each column's extracted wire
 xsaeload sae 0 cparasitic c=64f
@@ -56,8 +60,8 @@ xwlenload wl_en 0 cparasitic c=24f
 .ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0
 
 .control
-save v(vdd) v(act) v(wl15) v(sae) v(dout) v(xcolumn.bl) v(xcolumn.blb) v(xlatch.set) v(xlatch.clear)
-tran 0.5n 150n
+save v(vdd) i(vcolumn) i(vlatch) i(vtiming) i(vrow) v(act) v(wl15) v(sae) v(dout) v(xcolumn.bl) v(xcolumn.blb) v(xlatch.set) v(xlatch.clear)
+tran 0.5n 360n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 meas tran act_first when v(act) = half rise=1
@@ -87,5 +91,30 @@ let restore_to_dout_ns = 1e9 * max(dout_rise - set_first, dout_fall - clear_seco
 let split_mv = 1e3 * min(bl_first - blb_first, blb_second - bl_second)
 let bl_swing_mv = 1e3 * (supply - min(bl_low, blb_low))
 print wrong_reads access_ns act_to_wl_ns wl_to_sae_ns sae_to_restore_ns restore_to_dout_ns split_mv bl_swing_mv
+
+* energy by block in the two reads (9 to 59 ns and 109 to 159 ns) and the write between them;
+* the cells without .ic settle during the first read, so the column's own share comes from the second
+meas tran column_reread_charge integ i(vcolumn) from=109n to=159n
+meas tran column_write_charge integ i(vcolumn) from=59n to=109n
+meas tran latch_read_charge integ i(vlatch) from=9n to=59n
+meas tran latch_reread_charge integ i(vlatch) from=109n to=159n
+meas tran latch_write_charge integ i(vlatch) from=59n to=109n
+meas tran timing_read_charge integ i(vtiming) from=9n to=59n
+meas tran timing_reread_charge integ i(vtiming) from=109n to=159n
+meas tran timing_write_charge integ i(vtiming) from=59n to=109n
+let column_read_pj = -1e12 * supply * (column_reread_charge + 0.5 * (latch_read_charge + latch_reread_charge))
+let column_write_pj = -1e12 * supply * (column_write_charge + latch_write_charge)
+let timing_read_pj = -0.5e12 * supply * (timing_read_charge + timing_reread_charge)
+let timing_write_pj = -1e12 * supply * timing_write_charge
+
+* leakage once the column has settled
+meas tran column_leak avg i(vcolumn) from=260n to=360n
+meas tran latch_leak avg i(vlatch) from=260n to=360n
+meas tran timing_leak avg i(vtiming) from=260n to=360n
+meas tran row_leak avg i(vrow) from=260n to=360n
+let column_ua = -1e6 * (column_leak + latch_leak)
+let timing_ua = -1e6 * timing_leak
+let driver_ua = -1e6 * row_leak
+print column_read_pj column_write_pj timing_read_pj timing_write_pj column_ua timing_ua driver_ua
 .endc
 .end

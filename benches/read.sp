@@ -44,8 +44,13 @@ xmacro clk rst_n en we addr0 addr1 addr2 addr3
 .include checkerboard.spice
 
 .control
-save v(clk) v(xmacro.xarray.sae) v(xmacro.xarray.rwl) v(xmacro.xarray.wl14) v(xmacro.xarray.wl15) v(xmacro.xarray.xcolumn0.bl) v(xmacro.xarray.xcolumn0.blb) v(xmacro.xarray.xcolumn15.bl) v(xmacro.xarray.xcolumn15.blb) v(xmacro.xarray.xlatch0.set) v(xmacro.xarray.xlatch0.clear) v(xmacro.xarray.xlatch1.set) v(xmacro.xarray.xlatch1.clear) v(xmacro.xarray.xlatch2.set) v(xmacro.xarray.xlatch2.clear) v(xmacro.xarray.xlatch3.set) v(xmacro.xarray.xlatch3.clear) v(xmacro.xarray.xlatch4.set) v(xmacro.xarray.xlatch4.clear) v(xmacro.xarray.xlatch5.set) v(xmacro.xarray.xlatch5.clear) v(xmacro.xarray.xlatch6.set) v(xmacro.xarray.xlatch6.clear) v(xmacro.xarray.xlatch7.set) v(xmacro.xarray.xlatch7.clear) v(xmacro.xarray.xlatch8.set) v(xmacro.xarray.xlatch8.clear) v(xmacro.xarray.xlatch9.set) v(xmacro.xarray.xlatch9.clear) v(xmacro.xarray.xlatch10.set) v(xmacro.xarray.xlatch10.clear) v(xmacro.xarray.xlatch11.set) v(xmacro.xarray.xlatch11.clear) v(xmacro.xarray.xlatch12.set) v(xmacro.xarray.xlatch12.clear) v(xmacro.xarray.xlatch13.set) v(xmacro.xarray.xlatch13.clear) v(xmacro.xarray.xlatch14.set) v(xmacro.xarray.xlatch14.clear) v(xmacro.xarray.xlatch15.set) v(xmacro.xarray.xlatch15.clear) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 0.5n 140n
+save v(vdd) i(vsupply) v(clk) v(xmacro.xarray.sae) v(xmacro.xarray.rwl) v(xmacro.xarray.wl14) v(xmacro.xarray.wl15) v(xmacro.xarray.xcolumn0.bl) v(xmacro.xarray.xcolumn0.blb) v(xmacro.xarray.xcolumn15.bl) v(xmacro.xarray.xcolumn15.blb) v(xmacro.xarray.xlatch0.set) v(xmacro.xarray.xlatch0.clear) v(xmacro.xarray.xlatch1.set) v(xmacro.xarray.xlatch1.clear) v(xmacro.xarray.xlatch2.set) v(xmacro.xarray.xlatch2.clear) v(xmacro.xarray.xlatch3.set) v(xmacro.xarray.xlatch3.clear) v(xmacro.xarray.xlatch4.set) v(xmacro.xarray.xlatch4.clear) v(xmacro.xarray.xlatch5.set) v(xmacro.xarray.xlatch5.clear) v(xmacro.xarray.xlatch6.set) v(xmacro.xarray.xlatch6.clear) v(xmacro.xarray.xlatch7.set) v(xmacro.xarray.xlatch7.clear) v(xmacro.xarray.xlatch8.set) v(xmacro.xarray.xlatch8.clear) v(xmacro.xarray.xlatch9.set) v(xmacro.xarray.xlatch9.clear) v(xmacro.xarray.xlatch10.set) v(xmacro.xarray.xlatch10.clear) v(xmacro.xarray.xlatch11.set) v(xmacro.xarray.xlatch11.clear) v(xmacro.xarray.xlatch12.set) v(xmacro.xarray.xlatch12.clear) v(xmacro.xarray.xlatch13.set) v(xmacro.xarray.xlatch13.clear) v(xmacro.xarray.xlatch14.set) v(xmacro.xarray.xlatch14.clear) v(xmacro.xarray.xlatch15.set) v(xmacro.xarray.xlatch15.clear) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+tran 0.5n 150n
+
+* the second read, a whole cycle from its clock edge
+meas tran read_charge integ i(vsupply) from=100n to=150n
+let read_energy_pj = -1e12 * v(vdd)[0] * read_charge
+print read_energy_pj
 set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(clk) v(xmacro.xarray.sae) v(xmacro.xarray.rwl) v(xmacro.xarray.wl14) v(xmacro.xarray.wl15) v(xmacro.xarray.xcolumn0.bl) v(xmacro.xarray.xcolumn0.blb) v(xmacro.xarray.xcolumn15.bl) v(xmacro.xarray.xcolumn15.blb) v(xmacro.xarray.xlatch0.set) v(xmacro.xarray.xlatch0.clear) v(xmacro.xarray.xlatch1.set) v(xmacro.xarray.xlatch1.clear) v(xmacro.xarray.xlatch2.set) v(xmacro.xarray.xlatch2.clear) v(xmacro.xarray.xlatch3.set) v(xmacro.xarray.xlatch3.clear) v(xmacro.xarray.xlatch4.set) v(xmacro.xarray.xlatch4.clear) v(xmacro.xarray.xlatch5.set) v(xmacro.xarray.xlatch5.clear) v(xmacro.xarray.xlatch6.set) v(xmacro.xarray.xlatch6.clear) v(xmacro.xarray.xlatch7.set) v(xmacro.xarray.xlatch7.clear) v(xmacro.xarray.xlatch8.set) v(xmacro.xarray.xlatch8.clear) v(xmacro.xarray.xlatch9.set) v(xmacro.xarray.xlatch9.clear) v(xmacro.xarray.xlatch10.set) v(xmacro.xarray.xlatch10.clear) v(xmacro.xarray.xlatch11.set) v(xmacro.xarray.xlatch11.clear) v(xmacro.xarray.xlatch12.set) v(xmacro.xarray.xlatch12.clear) v(xmacro.xarray.xlatch13.set) v(xmacro.xarray.xlatch13.clear) v(xmacro.xarray.xlatch14.set) v(xmacro.xarray.xlatch14.clear) v(xmacro.xarray.xlatch15.set) v(xmacro.xarray.xlatch15.clear) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -165,7 +165,7 @@ The first build was read as a designer reads it, with benches rerun at other cor
    * - N6
      - No leaf schematic had a wire.
      - medium
-     - bitcell, replica_cell, precharge, write_driver, sense_amp and output_latch are drawn schematics with wires and the reasons beside the devices; the predecoder, wordline driver and timing control are still typed out and are in the pending list.
+     - Every leaf cell is a drawn schematic with wires and the reasons beside the devices. The predecoder, wordline driver and timing control were drawn last, device for device from their former device lists (netgen reported the netlists matching before the lists were removed).
      - ``grep -c '^N ' xschem/CELL.sch``
    * - N7
      - CI took 62.6 minutes, each march 53 to 62 CPU-minutes.
@@ -190,8 +190,8 @@ The first build was read as a designer reads it, with benches rerun at other cor
    * - S3
      - The model's block runs stay schematic while its transistor read uses the extracted column.
      - medium
-     - The one-column read bench runs on the extracted column, so the model can take stages 2 to 4 from it. The model is not built yet (pending).
-     - ``column_read`` on the extracted column
+     - The ``model`` bench takes stages 2 to 4 from the one-column read on the extracted column and stage 1 from a wordline-path deck (sequencer, predecoders, 16 wordline drivers and timing control) loaded by 16 extracted columns, at the corner being judged, and runs the whole-macro read beside it.
+     - ``model`` at every corner (row model_access)
    * - S4
      - The energy bench probed devices, which the extracted column renumbers.
      - medium

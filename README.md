@@ -84,13 +84,14 @@ In the same CI run the read at slow and 70 C takes 1.47 ns from clk to the far w
 
 ## Set-up and use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Yosys with read_slang built in, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurements and their tests (`pip install -r requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Magic, Yosys with read_slang built in, Icarus Verilog 13 and OpenROAD, with OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest runs the measurements, plots and tests (`pip install -r requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 | command | what it does |
 |---|---|
 | `make march` | builds the netlists and the sequencer, then runs the march (checkerboard and its inverse written to every row and read back at 20 MHz) at the typical corner and prints bit_errors, bits_read and write_overlap_ps |
 | `make layout` | draws the column in Magic and writes its GDS under `build/layout` |
-| `make test` | builds the netlists, checks that every typed-out schematic matches its device list and runs the pytest tests |
+| `make test` | builds the netlists and runs the pytest tests |
+| `make curves` | sweeps standby against temperature and the read against supply with `signoff sim` and writes the datasheet's plots under `doc` |
 
 `signoff run signoff/korvel.toml` runs every bench at every corner of the specification and judges it, and `signoff run signoff/column.toml` judges the drawn column's DRC, LVS and its own read-write bench, as CI does (`.ci/run`).
 
@@ -98,11 +99,12 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 | folder | contents |
 |---|---|
-| `xschem` | the leaf cells' schematics; bitcell, replica_cell, precharge, write_driver, sense_amp and output_latch are drawn by hand, the predecoder, wordline driver and timing control are still typed out by `xschem/mksch.py` from their device lists in `xschem/src` (`make schematics`) |
+| `xschem` | the leaf cells' schematics, drawn with wires |
 | `spice` | hand-written assemblies: column, replica_column, array and korvel |
 | `layout` | the drawn column, a Magic Tcl script (`make layout` writes `build/layout/column.gds`) |
-| `rtl` | the sequencer in SystemVerilog and its Yosys script |
-| `benches` | ngspice decks, one for each figure |
-| `scripts` | the read-bench and SNM measurements, the gate-netlist typer and the cell-state typer |
+| `rtl` | the sequencer in SystemVerilog with its Yosys script, and the macro's real-number model |
+| `flow` | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| `benches` | ngspice decks, one for each figure, and the Icarus benches of the model and the sequencer |
+| `scripts` | the read-bench and SNM measurements, the gate-netlist typer and the cell-state typer, the model, logic and flow benches, the SPICE-to-Verilog converter and the datasheet's plots |
 | `signoff` | the configurations of the macro (`korvel.toml`) and of the drawn column (`column.toml`), the locked limits and the open items |
 | `doc` | the sense-amplifier design note, the design review and the notes on design failures |

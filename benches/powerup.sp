@@ -43,7 +43,8 @@ xmacro clk rst_n en we addr0 addr1 addr2 addr3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 
 + vdd vdd vdd vdd vdd vdd vdd 0 korvel
 
-.tran 2n 300n
+* a 2 ns step stopped the ramp at 78 ns at the slow corner once the last three schematics were drawn
+.tran 0.5n 300n
 
 * levels at 300 ns, before any clock edge
 .meas tran pch_n_v find v(xmacro.xarray.pch_n) at=300n

@@ -130,3 +130,36 @@ Besides the five corners, the shortest benches of the sense path were run once a
      - 529 mV
 
 The headroom at fs and 0 C is the thinnest margin of the amplifier, 4.5 mV at 1.08 V and 1.95 mV at 1.32 V.
+
+Real-number model
+-----------------
+
+``rtl/korvel_model.sv`` wraps the sequencer's RTL and models the array on its outputs. A read drives ``dout`` with the addressed word ``T_ACCESS_NS`` after the clock edge that raised ``act``, a write stores ``din_q`` at ``a_q``, and ``rst`` clears ``dout``. Each access adds its energy to ``energy_pj``. The parameters are the starred stages of the cycle and the blocks' energies and leakages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - equation
+     - block run that sets its parts
+   * - T_ACCESS_NS
+     - T_WORDLINE_NS + T_REPLICA_NS + T_SENSE_NS + T_OUTPUT_NS
+     - clk to the far wordline from ``benches/row_path.sp``; the other three from ``benches/column_read.sp``
+   * - E_READ_PJ
+     - E_SEQUENCER_PJ + E_ROW_PJ + E_TIMING_READ_PJ + 16 E_COLUMN_READ_PJ
+     - sequencer and row from ``row_path``, timing control and column (output latch included) from ``column_read``
+   * - E_WRITE_PJ
+     - E_SEQUENCER_PJ + E_ROW_PJ + E_TIMING_WRITE_PJ + 16 E_COLUMN_WRITE_PJ
+     - as for a read
+   * - I_STANDBY_UA
+     - I_SEQUENCER_UA + 2 I_PREDECODER_UA + 16 I_WORDLINE_DRIVER_UA + I_TIMING_UA + 16 I_COLUMN_UA
+     - the idle tails of the same two runs
+
+``row_path`` holds the sequencer's gates, both predecoders, the 16 wordline drivers, the replica column and the timing control, with 16 extracted columns on the wordlines, and reads row 15. ``column_read`` is the one-column read on the extracted column with its own replica timing and output latch. In ``column_read`` the cells start without ``.ic``, so the first read settles them and the column's read energy is taken from the second read. The ``model`` bench (``scripts/model.py``) runs both decks, the whole-macro ``read`` and ``standby`` decks, and the model in Icarus (``benches/model_tb.sv``), all at the corner being judged and from the same netlist, so nothing is reused between corners or benches. It prints every parameter beside the model's and the transistors' access time, read energy and standby current.
+
+Logic verification and flow
+---------------------------
+
+``benches/logic_tb.sv`` drives the model through a reset, a fill of every word, 16 back-to-back reads and 600 random cycles from a fixed-seed xorshift generator, with idle cycles, writes followed by reads of the same word and a reset in the middle of a read. A scoreboard checks ``dout`` at every rising edge, so held data and the reset to 0 are checked too, and the model's access counts must match its own. ``benches/reset_tb.sv`` starts every input and ``rst_n`` unknown, holds reset for four cycles and counts unknown bits on ``dout`` and on every sequencer output after the synchroniser releases. The ``logic`` bench runs both on the RTL and on the gate netlist that the transistor benches simulate (converted back to Verilog by ``scripts/spice2v.py``, over the kit's cell models with their specify blocks left out, since Icarus 13 does not accept their ifnone paths).
+
+The ``flow`` bench takes the RTL through the kit's stock OpenROAD flow (``flow/config.mk``, ``flow/constraint.sdc``) to a routed block, times it with one corner loaded at a time (the kit's slow view at 1.08 V and fast view at 1.32 V, with a late derate of 1.05 and an early derate of 0.95) and proves with ABC that the routed netlist is equivalent to the gate netlist of the transistor benches. The flow extracts parasitics at one nominal RC corner, and both corners read that file. The flow's own LVS step is not used.

@@ -58,7 +58,7 @@ The plan of Korvel was reviewed before design work by readers who had only the s
      - Load L of at least 0.3 um, sized from the simulated gm ratio, with a budget of 10.4 mV including W and L.
      - ``offset`` at tt and fs, ``sa`` prints gm of pair and load
    * - R10
-     - Both amplifier outputs first fall by about |VTP|, so the output that must stay high dips near 0.6 V at slow, where a set-reset latch fed directly would switch.
+     - Both amplifier outputs first fall by about \|VTP\|, so the output that must stay high dips near 0.6 V at slow, where a set-reset latch fed directly would switch.
      - medium
      - The output latch reads the amplifier through a restoring stage with a low trip point.
      - ``read`` reads one word twice with dout probed
@@ -211,7 +211,7 @@ The first build was read as a designer reads it, with benches rerun at other cor
 CPU time
 --------
 
-Finding N7 asks for every bench's measured time and the CI run's time. The figures below come from the CI run of commit dd00b24 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-26, the machine otherwise idle, 8 cores): the time from each run's deck being written to its log being closed, one ngspice thread a run. With the cores shared that is the run's CPU time to within the time it waited for a core.
+Finding N7 asks for every bench's measured time and the CI run's time. The figures below come from the CI run of commit 1b6f088 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-26, the machine otherwise idle, 8 cores): the time from each run's deck being written to its log being closed, one ngspice thread a run. With the cores shared that is the run's CPU time to within the time it waited for a core.
 
 .. list-table::
    :header-rows: 1
@@ -222,51 +222,55 @@ Finding N7 asks for every bench's measured time and the CI run's time. The figur
      - longest run, minutes
    * - march (reltol=1e-4)
      - 5
-     - 223.4
-     - 47.0
+     - 275.9
+     - 57.5
    * - read (0 and 70 C, and the slow corner's own run)
      - 11
-     - 30.2
-     - 3.1
+     - 44.0
+     - 4.5
+   * - model (row path, one-column read, read, standby and Icarus)
+     - 5
+     - 41.4
+     - 8.9
    * - offset (tt, fs at 0 and 70 C)
      - 150
-     - 27.5
-     - 0.25
+     - 39.7
+     - 0.37
    * - standby
      - 5
-     - 8.8
-     - 2.1
+     - 12.0
+     - 3.0
    * - energy
      - 1
-     - 5.0
-     - 5.0
+     - 6.3
+     - 6.3
    * - sa (0 and 70 C)
      - 15
-     - 3.6
-     - 0.27
+     - 5.0
+     - 0.41
    * - column_read (10 samples at fs)
      - 10
-     - 2.5
-     - 0.28
+     - 3.5
+     - 0.42
    * - powerup
      - 2
-     - 1.5
-     - 0.75
-   * - write
-     - 5
-     - 0.7
-     - 0.14
+     - 2.2
+     - 1.3
    * - snm
      - 150
-     - under 1
-     - under 0.01
-   * - column_rw (column configuration, five corners)
-     - 5
-     - 7.6
-     - 1.6
-   * - column_rw under the planted circuit fault
-     - 5
-     - 7.1
      - 1.5
+     - 0.01
+   * - write
+     - 5
+     - 1.1
+     - 0.28
+   * - flow (OpenROAD on up to 8 threads, wall time)
+     - 1
+     - 1.0
+     - 1.0
+   * - logic
+     - 1
+     - under 0.1
+     - under 0.1
 
-The whole run took 57.0 minutes of wall time and 318 CPU-minutes (user time of ``.ci/run``), within CI's limit of 120 minutes a run on this machine. Its power-up bench stopped at the fast corner (failure note "Time step failure in the power-up ramp"); the fixed bench takes under a minute a corner. Two targets are missed. Each march takes 43 to 47 CPU-minutes against 30, because it still runs at reltol=1e-4: at the default tolerance it stopped at four of the five corners (failure note "Time step failures at the default tolerance in the march"). The whole run's 318 CPU-minutes are over the 220 that a 2-core machine ends within CI's limit, so on such a machine the run would take about 160 minutes and not land. The march is 70% of it. The read bench, cut to two reads from cells loaded with ``.ic``, fell from about 8 to 2.7 CPU-minutes a run, the energy bench from 6.9 to 5.0, and the offset search to 11 halvings.
+The column's configuration took 155 s for its five read-write runs and 274 s for its two planted faults, and the macro's two planted faults took 62 s. The whole run took 74.4 minutes of wall time and 458 CPU-minutes (user time of ``.ci/run``), within CI's limit of 120 minutes a run on this machine. It missed both time targets. The march is 60% of it, at 54 to 58 CPU-minutes a corner against 30. The whole run is about twice the 220 CPU-minutes that a 2-core machine ends within CI's limit, so on such a machine it would take about 230 minutes and not land. This machine ran the unchanged decks about 1.35 times slower than the one of the CI run of commit dd00b24 (offset 39.7 against 27.5 CPU-minutes for the same 150 runs, standby 12.0 against 8.8), which accounts for most of the rise from that run's 318 CPU-minutes. The model bench adds 41 CPU-minutes, about half of it the whole-macro read and standby that it must run again at each corner.

@@ -7,8 +7,8 @@ export SDC_FILE      = $(KORVEL_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # kit views, not the platform's older copies
-# slow: ss at 1.08 V and 125 C, the kit's slowest view at the bottom of our supply range
-# fast: ff at 1.32 V and -40 C, its fastest view at the top of our range
+# slow: ss at 1.08 V and 125 C, the kit's slowest view at the bottom of the supply range
+# fast: ff at 1.32 V and -40 C, its fastest view at the top of the range
 # Both lie outside 0 to 70 C, on the pessimistic side. The 1.35 V and 1.65 V views are for the 1.5 V supply.
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib

@@ -1,0 +1,549 @@
+Korvel datasheet
+================
+
+Korvel is a 256-bit single-port SRAM hard macro (16 words of 16 bits) on IHP SG13G2, built from sg13_lv devices only. It runs from one supply of 1.08 to 1.32 V over 0 to 70 C and is the sample buffer of a wearable patch, so its standby current and read energy are the figures that matter most. Every access reads or writes a whole word, which is one row of 6T cells. Reads are self-timed by a replica bitline. The sequencer is synthesised to the kit's sg13g2 standard cells.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - a rising edge starts an access, the falling edge ends it
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released on the second rising edge of clk; clears the sequencer and sets dout to 0
+   * - en
+     - input
+     - access enable, sampled at the rising edge; low leaves the macro idle
+   * - we
+     - input
+     - 1 writes din to the addressed word, 0 reads it
+   * - addr[3:0]
+     - input
+     - word address
+   * - din[15:0]
+     - input
+     - write data
+   * - dout[15:0]
+     - output
+     - read data, held until the next read and unchanged by writes
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Timing
+------
+
+Inputs are sampled at the rising edge of clk. An enabled cycle raises ``act`` inside the macro at that edge and ends it at the falling edge, so clk must stay high long enough for the read to finish (5 ns covers the worst corner, whose access is 4.4 ns). A read puts the word on ``dout`` one access time after the edge. The constraints of the sequencer assume a 50 ns clock (20 MHz) with inputs launched 10 ns after the previous edge. In a read the wordline closes as soon as the replica bitline fires the sense amplifiers. In a write it stays open until act falls.
+
+.. code-block:: text
+
+                    ____________            ____________            ______
+   clk     ________|            |__________|            |__________|
+           ____ _______________________ _______________________ __________
+   en, we, ____X_read A________________X_write B, din D________X_idle_____
+   addr, din
+                    ____________            ____________
+   act     ________|            |__________|            |_________________
+                      __                      _________
+   wl      __________|  |____________________|         |__________________
+                     row A                   row B
+           ______________ _______________________________________________
+   dout    __previous____X_word A, held through the write________________
+                   |<--->|
+                   access
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - clock period
+     - 50 ns or more (20 MHz), as constrained in the flow
+     - ``flow/constraint.sdc``
+   * - clk high time
+     - at least the access time at the operating corner (4.4 ns at slow and 70 C)
+     - ``read`` bench, CI run of commit 1b6f088
+   * - input setup and hold at clk
+     - met with 10 ns input delay in a 50 ns cycle at the kit's slow and fast views with a 5% derate (worst hold slack 0.12 ns)
+     - ``flow`` bench, CI run of commit 1b6f088
+   * - reset
+     - rst_n low for at least one clk edge; the first access may start on the third rising edge after release
+     - ``logic`` bench (reset test), CI run of commit 1b6f088
+
+Results
+-------
+
+Every row of the specification and of the project at every corner, from the CI run of commit 1b6f088 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-26). Both sign-off configurations ended SIGNOFF OPEN, with only the rows of the open-items list unmet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C), fast (ff, 1.32 V, 70 C), sf (1.08 V, 0 C) and fs (1.08 V, 70 C). Each cell holds the worst figure over the temperatures and samples that the row names, and a blank cell is a corner at which the row is not judged. "Extracted column" is the drawn column's extracted netlist (capacitance only) in all 16 places of the schematic array, with every other block from its schematic; "schematic" is a bench of schematic cells alone. The logic and flow rows have no process corner and stand under tt. The table is written by ``scripts/results_table.py`` from the run's ``spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - source
+     - status
+   * - access
+     - at most 5 ns
+     - 2.732
+     - 4.413
+     - 1.884
+     - 3.411
+     - 3.363
+     - extracted column
+     - met
+   * - split
+     - at least 100 mV
+     -
+     - 1013
+     -
+     -
+     -
+     - extracted column
+     - met
+   * - offset
+     - at most 12 mV
+     - 7.541
+     -
+     -
+     -
+     -
+     - schematic
+     - met
+   * - read_snm
+     - at least 100 mV
+     - 207.7
+     - 233.8
+     - 148.2
+     - 227.4
+     - 156.2
+     - schematic
+     - met
+   * - write_margin
+     - at least 250 mV
+     - 501.1
+     - 368.5
+     - 649.8
+     - 370.5
+     - 484.1
+     - schematic
+     - met
+   * - standby
+     - at most 1.5 uA
+     - 0.03307
+     - 0.002416
+     - 1.04
+     - 0.0147
+     - 0.1925
+     - extracted column
+     - met
+   * - read_energy
+     - at most 2 pJ
+     - 2.665
+     -
+     -
+     -
+     -
+     - extracted column
+     - missed, pending
+   * - standby_stretch
+     - at most 0.75 uA
+     - 0.03307
+     - 0.002416
+     - 1.04
+     - 0.0147
+     - 0.1925
+     - extracted column
+     - missed (stretch)
+   * - access_stretch
+     - at most 3 ns
+     - 2.732
+     - 4.413
+     - 1.884
+     - 3.411
+     - 3.363
+     - extracted column
+     - missed (stretch)
+   * - function_tt
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - extracted column
+     - met
+   * - function
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+     - met
+   * - function_bits
+     - at least 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - extracted column
+     - met
+   * - model_access
+     - at most 15 %
+     - 1.773
+     - 2.567
+     - 0.6674
+     - 0.8454
+     - 1.401
+     - model against extracted column
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL and gates in Icarus
+     - met
+   * - logic_reads
+     - at least 32
+     - 320
+     -
+     -
+     -
+     -
+     - RTL and gates in Icarus
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL and gates in Icarus
+     - met
+   * - flow_route
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed sequencer
+     - met
+   * - flow_setup_slow
+     - at least 0 ns
+     - 13.64
+     -
+     -
+     -
+     -
+     - routed sequencer
+     - met
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.2901
+     -
+     -
+     -
+     -
+     - routed sequencer
+     - met
+   * - flow_setup_fast
+     - at least 0 ns
+     - 14.42
+     -
+     -
+     -
+     -
+     - routed sequencer
+     - met
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.123
+     -
+     -
+     -
+     -
+     - routed sequencer
+     - met
+   * - sa_headroom
+     - at least 0 mV
+     - 62.36
+     - 56.38
+     - 60.45
+     - 119.9
+     - 4.456
+     - schematic
+     - met
+   * - sa_loop_gain
+     - at least 1.5
+     - 4.382
+     - 4.484
+     - 4.35
+     - 5.413
+     - 1.962
+     - schematic
+     - met
+   * - sa_steering
+     - at least 99 %
+     - 99.17
+     - 99.06
+     - 99.26
+     - 99.04
+     - 99.37
+     - schematic
+     - met
+   * - offset_fs
+     - at most 12 mV
+     -
+     -
+     -
+     -
+     - 7.604
+     - schematic
+     - met
+   * - sa_latch_set
+     - at most 0 errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - ready_after_latch
+     - at least 0 ps
+     - 106.5
+     - 193.2
+     - 67
+     - 146.1
+     - 134.8
+     - schematic
+     - met
+   * - write_overlap
+     - at most 0 ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+     - met
+   * - powerup_precharge
+     - at most 10 %
+     -
+     - 9.238e-07
+     - 5.956e-05
+     -
+     -
+     - extracted column
+     - met
+   * - powerup_wordlines
+     - at most 10 %
+     -
+     - 8.64e-06
+     - 7.821e-05
+     -
+     -
+     - extracted column
+     - met
+   * - powerup_sae
+     - at most 10 %
+     -
+     - 1.433e-05
+     - 0.000139
+     -
+     -
+     - extracted column
+     - met
+   * - powerup_dout
+     - at most 10 %
+     -
+     - 3.719e-07
+     - 0.0002662
+     -
+     -
+     - extracted column
+     - met
+   * - column_read_errors
+     - at most 0
+     -
+     -
+     -
+     -
+     - 0
+     - extracted column
+     - met
+
+The drawn column passes the kit's DRC and LVS (112 devices, 26 ports) in the same run, and reads and writes without error at every corner on its own (rows column_function and column_bits). Its LU.b and wide-metal spacing are measured by ``make rules`` in CI (0 violations) because the sign-off tool does not judge a measurement that reads no netlist. These two rows and read_energy stay in the open-items list.
+
+The real-number model (``rtl/korvel_model.sv``) gives these figures beside the transistors' in the same run, with its parameters taken from block runs at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - access, model
+     - access, transistors
+     - read energy, model
+     - read energy, transistors
+     - standby, model
+     - standby, transistors
+   * - tt
+     - 2.681 ns
+     - 2.634 ns
+     - 2.76 pJ
+     - 2.66 pJ
+     - 0.040 uA
+     - 0.033 uA
+   * - slow
+     - 4.390 ns
+     - 4.280 ns
+     - 2.24 pJ
+     - 2.14 pJ
+     - 0.0085 uA
+     - 0.0024 uA
+   * - fast
+     - 1.871 ns
+     - 1.884 ns
+     - 3.42 pJ
+     - 3.35 pJ
+     - 1.051 uA
+     - 1.040 uA
+   * - sf
+     - 3.356 ns
+     - 3.328 ns
+     - 2.23 pJ
+     - 2.14 pJ
+     - 0.021 uA
+     - 0.015 uA
+   * - fs
+     - 3.410 ns
+     - 3.363 ns
+     - 2.25 pJ
+     - 2.17 pJ
+     - 0.198 uA
+     - 0.193 uA
+
+The model's access time is taken at each corner's own temperature, so at slow it is the 0 C figure and not the 70 C worst of the access row. The model puts a write at 1.86 pJ at tt, a figure that no transistor bench measures.
+
+Area
+----
+
+The drawn column (16 bit cells, precharge and equalizer, write driver and sense amplifier) is 4.98 by 43.6 um, 217.1 um2 (LVS of the CI run of commit 1b6f088). The macro is not drawn as a whole. Its area is estimated at about 8,900 um2 (0.009 mm2) from these parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - basis
+     - estimate
+   * - 16 data columns and the replica column
+     - 17 drawn columns
+     - 3,690 um2
+   * - 17 wordline drivers, 2 predecoders, timing control and 16 output latches
+     - 795 devices at 4 um2 each, twice the drawn column's 1.94 um2 a device, for the looser logic layout
+     - 3,180 um2
+   * - sequencer
+     - 1,399 um2 of sg13g2 cells after synthesis, placed at 70% density
+     - 2,000 um2
+   * - total
+     -
+     - about 8,900 um2
+
+Standby current against temperature
+-----------------------------------
+
+.. image:: standby_temperature.png
+
+The idle macro holds a checkerboard with the clock stopped low (``standby`` bench, ``make curves`` on commit 185712c, extracted column in the schematic array). Leakage doubles about every 23 C at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - tt, 1.2 V
+     - fast, 1.32 V
+   * - 0 C
+     - 0.018 uA
+     - 0.130 uA
+   * - 10 C
+     - 0.021 uA
+     - 0.165 uA
+   * - 20 C
+     - 0.027 uA
+     - 0.215 uA
+   * - 30 C
+     - 0.036 uA
+     - 0.288 uA
+   * - 40 C
+     - 0.050 uA
+     - 0.392 uA
+   * - 50 C
+     - 0.070 uA
+     - 0.540 uA
+   * - 60 C
+     - 0.101 uA
+     - 0.749 uA
+   * - 70 C
+     - 0.147 uA
+     - 1.040 uA
+
+Access time and read energy against supply
+------------------------------------------
+
+.. image:: read_supply.png
+
+Access time is the worse of 0 and 70 C from clk to the last dout (``read`` bench), and read energy is one read with every dout toggling at 27 C (``energy`` bench), both at tt (``make curves`` on commit 185712c, extracted column in the schematic array). The read energy follows the square of the supply, since nearly all of it is switched capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - access
+     - read energy
+   * - 1.08 V
+     - 3.37 ns
+     - 2.16 pJ
+   * - 1.14 V
+     - 3.02 ns
+     - 2.41 pJ
+   * - 1.20 V
+     - 2.73 ns
+     - 2.67 pJ
+   * - 1.26 V
+     - 2.50 ns
+     - 2.94 pJ
+   * - 1.32 V
+     - 2.30 ns
+     - 3.23 pJ
+
+Layout
+------
+
+.. image:: column_layout.png
+
+The drawn column. The sense amplifier's input pair is placed as ABBA with dummies at both ends.
+
+Rows that do not apply
+----------------------
+
+The specification's stability and start-up rows do not apply to this macro. It holds no feedback amplifier whose loop could ring (the sense amplifier is a latch that regenerates on purpose, judged by its loop gain and steering rows), and no self-biased block such as a reference or a bias generator that could start in a wrong state. The state that the macro must reach at power-up (precharge on, every wordline and sae low, dout at 0) is judged by the power-up rows.

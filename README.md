@@ -32,41 +32,49 @@ Korvel is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP 
 
 ## Results
 
-The figures below come from the CI run of commit dd00b24 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 57 minutes on 8 cores), which runs `signoff run` on `signoff/column.toml` and `signoff/korvel.toml`. That run ended SIGNOFF OPEN for the column and SIGNOFF FAIL for the macro, because its power-up bench stopped on a time step at the fast corner. The power-up rows below come instead from `signoff sim` of the power-up bench at slow and fast on commit 1fa2fce, which adds a convergence aid to that deck and changes nothing else (failure note "Time step failure in the power-up ramp"). "Extracted" means the drawn column's extracted netlist (capacitance only) in all 16 places of the schematic array, with every other block from its schematic; "schematic" means a bench of schematic cells alone. The stretch rows gate nothing. Rows marked not built are in `signoff/pending`.
+The figures below come from the CI run of commit 1b6f088 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 74 minutes on 8 cores), which runs `signoff run` on `signoff/column.toml` and `signoff/korvel.toml`. Both ended SIGNOFF OPEN: every check passed except the rows in `signoff/pending`. "Extracted column" means the drawn column's extracted netlist (capacitance only) in all 16 places of the schematic array, with every other block from its schematic; "schematic" means a bench of schematic cells alone. Each corner's column holds the worst figure over the temperatures and samples that the row names, and a blank cell is a corner at which the row is not judged. The logic and flow rows have no process corner and stand under tt; the flow times its own slow and fast corners on the kit's Liberty views. The stretch rows gate nothing. The table is written by `scripts/results_table.py` from the run's `spec/values.csv`.
 
 ### The macro (`signoff/korvel.toml`)
 
-| row | figure | limit | worst (where) | netlist | status |
-|---|---|---|---|---|---|
-| access | read.access_ns | at most 5 ns | 4.413 ns (slow, 70 C) | extracted | met |
-| split | read.split_mv | at least 100 mV | 1013 mV (slow) | extracted | met |
-| offset | offset.offset_mv | at most 12 mV | 7.54 mV (tt, sigma of 50 samples) | schematic | met |
-| read_snm | snm.read_snm_mv | at least 100 mV | 148.3 mV (fast, sample 6) | schematic | met |
-| write_margin | write.margin_mv | at least 250 mV | 368.5 mV (slow) | schematic | met |
-| standby | standby.idd_ua | at most 1.5 uA | 1.040 uA (fast) | extracted | met |
-| read_energy | energy.read_pj | at most 2 pJ | 2.665 pJ (tt) | extracted | missed, pending |
-| standby_stretch | standby.idd_ua | at most 0.75 uA | 1.040 uA (fast) | extracted | missed (stretch) |
-| access_stretch | read.access_ns | at most 3 ns | 4.413 ns (slow, 70 C) | extracted | missed (stretch) |
-| function_tt | march.bit_errors | at most 0 | 0 (tt) | extracted | met |
-| function | march.bit_errors | at most 0 | 0 (every corner) | extracted | met |
-| function_bits | march.bits_read | at least 512 | 512 (every corner) | extracted | met |
-| model_access | model.access_error_pct | at most 15 % | none | | not built, pending |
-| logic_bench, logic_reads, logic_reset | logic.* | | none | | not built, pending |
-| flow_route, flow_setup_*, flow_hold_* | flow.* | | none | | not built, pending |
-| sa_headroom | sa.headroom_mv | at least 0 mV | 4.46 mV (fs, 0 C) | schematic | met |
-| sa_loop_gain | sa.loop_gain | at least 1.5 | 1.96 (fs, 0 C) | schematic | met |
-| sa_steering | sa.steer_pct | at least 99 % | 99.04 % (sf, 70 C) | schematic | met |
-| offset_fs | offset.offset_mv | at most 12 mV | 7.60 mV (fs, 70 C, sigma of 50 samples) | schematic | met |
-| sa_latch_set | sa.decision_errors | at most 0 | 0 (every corner) | schematic | met |
-| ready_after_latch | sa.ready_margin_ps | at least 0 ps | 67 ps (fast) | schematic | met |
-| write_overlap | march.write_overlap_ps | at most 0 ps | 0 ps (every corner) | extracted | met |
-| column_read_errors | column_read.wrong_reads | at most 0 | 0 (fs, every one of 10 samples) | extracted | met |
-| powerup_precharge | powerup.pch_n_pct | at most 10 % | 6.0e-05 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
-| powerup_wordlines | powerup.wl_max_pct | at most 10 % | 7.8e-05 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
-| powerup_sae | powerup.sae_pct | at most 10 % | 1.4e-04 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
-| powerup_dout | powerup.dout_max_pct | at most 10 % | 2.7e-04 % (fast) | extracted | met (`signoff sim`, 1fa2fce) |
+| row | limit | tt | slow | fast | sf | fs | source | status |
+|---|---|---|---|---|---|---|---|---|
+| access | at most 5 ns | 2.732 | 4.413 | 1.884 | 3.411 | 3.363 | extracted column | met |
+| split | at least 100 mV |  | 1013 |  |  |  | extracted column | met |
+| offset | at most 12 mV | 7.541 |  |  |  |  | schematic | met |
+| read_snm | at least 100 mV | 207.7 | 233.8 | 148.2 | 227.4 | 156.2 | schematic | met |
+| write_margin | at least 250 mV | 501.1 | 368.5 | 649.8 | 370.5 | 484.1 | schematic | met |
+| standby | at most 1.5 uA | 0.03307 | 0.002416 | 1.04 | 0.0147 | 0.1925 | extracted column | met |
+| read_energy | at most 2 pJ | 2.665 |  |  |  |  | extracted column | missed, pending |
+| standby_stretch | at most 0.75 uA | 0.03307 | 0.002416 | 1.04 | 0.0147 | 0.1925 | extracted column | missed (stretch) |
+| access_stretch | at most 3 ns | 2.732 | 4.413 | 1.884 | 3.411 | 3.363 | extracted column | missed (stretch) |
+| function_tt | at most 0 | 0 |  |  |  |  | extracted column | met |
+| function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| function_bits | at least 512 | 512 | 512 | 512 | 512 | 512 | extracted column | met |
+| model_access | at most 15 % | 1.773 | 2.567 | 0.6674 | 0.8454 | 1.401 | model against extracted column | met |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL and gates in Icarus | met |
+| logic_reads | at least 32 | 320 |  |  |  |  | RTL and gates in Icarus | met |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL and gates in Icarus | met |
+| flow_route | at most 0 | 0 |  |  |  |  | routed sequencer | met |
+| flow_setup_slow | at least 0 ns | 13.64 |  |  |  |  | routed sequencer | met |
+| flow_hold_slow | at least 0 ns | 0.2901 |  |  |  |  | routed sequencer | met |
+| flow_setup_fast | at least 0 ns | 14.42 |  |  |  |  | routed sequencer | met |
+| flow_hold_fast | at least 0 ns | 0.123 |  |  |  |  | routed sequencer | met |
+| sa_headroom | at least 0 mV | 62.36 | 56.38 | 60.45 | 119.9 | 4.456 | schematic | met |
+| sa_loop_gain | at least 1.5 | 4.382 | 4.484 | 4.35 | 5.413 | 1.962 | schematic | met |
+| sa_steering | at least 99 % | 99.17 | 99.06 | 99.26 | 99.04 | 99.37 | schematic | met |
+| offset_fs | at most 12 mV |  |  |  |  | 7.604 | schematic | met |
+| sa_latch_set | at most 0 errors | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| ready_after_latch | at least 0 ps | 106.5 | 193.2 | 67 | 146.1 | 134.8 | schematic | met |
+| write_overlap | at most 0 ps | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| powerup_precharge | at most 10 % |  | 9.238e-07 | 5.956e-05 |  |  | extracted column | met |
+| powerup_wordlines | at most 10 % |  | 8.64e-06 | 7.821e-05 |  |  | extracted column | met |
+| powerup_sae | at most 10 % |  | 1.433e-05 | 0.000139 |  |  | extracted column | met |
+| powerup_dout | at most 10 % |  | 3.719e-07 | 0.0002662 |  |  | extracted column | met |
+| column_read_errors | at most 0 |  |  |  |  | 0 | extracted column | met |
 
-In the same CI run the read at slow and 70 C takes 1.47 ns from clk to the far wordline, 0.63 ns to sense enable, 1.94 ns to the restoring stage and 0.46 ns to the last dout, with a bitline split of 1.01 V at sense enable and a swing of 1.16 V by the end of the read (extracted). The read energy divides into sequencer 0.32 pJ, predecoders and wordline drivers 0.11, timing control and replica column 0.59, precharge 0.33, sense amplifiers and write drivers 0.54 and output latches 0.77. Standby at fast divides into sequencer 0.38 uA, bit cells 0.23, output latches 0.16, precharge 0.09, sense amplifiers and write drivers 0.07, timing control 0.06 and row periphery 0.05.
+In the same CI run the read at slow and 70 C takes 1.47 ns from clk to the far wordline, 0.63 ns to sense enable, 1.94 ns to the restoring stage and 0.46 ns to the last dout, with a bitline split of 1.01 V at sense enable and a swing of 1.16 V by the end of the read (extracted column). The read energy divides into sequencer 0.32 pJ, predecoders and wordline drivers 0.11, timing control and replica column 0.59, precharge 0.33, sense amplifiers and write drivers 0.54 and output latches 0.77. Standby at fast divides into sequencer 0.38 uA, bit cells 0.23, output latches 0.16, precharge 0.09, sense amplifiers and write drivers 0.07, timing control 0.06 and row periphery 0.05.
+
+The real-number model follows the transistors within 2.6% on access time at every corner, and its read energy is 2 to 5% above theirs (2.76 against 2.66 pJ at tt). Its standby sum is 1% above the whole macro's at fast and 3% at fs, and further off where the leakage is small (1.2 times at tt, 3.5 times at slow, where both are under 10 nA). That gap was not traced further. Both planted faults of the macro are caught: a sense-amplifier tail drawn twice as wide fails sa_headroom at fs and 0 C (-28.9 mV) while shortening stage 3, and a write-data clock gate enabled by we_q instead of we fails the logic bench (724 failures over the RTL and the gates).
 
 ### The drawn column (`signoff/column.toml`)
 
@@ -107,4 +115,4 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | `benches` | ngspice decks, one for each figure, and the Icarus benches of the model and the sequencer |
 | `scripts` | the read-bench and SNM measurements, the gate-netlist typer and the cell-state typer, the model, logic and flow benches, the SPICE-to-Verilog converter and the datasheet's plots |
 | `signoff` | the configurations of the macro (`korvel.toml`) and of the drawn column (`column.toml`), the locked limits and the open items |
-| `doc` | the sense-amplifier design note, the design review and the notes on design failures |
+| `doc` | the datasheet (`doc/datasheet.rst`), the design document, the sense-amplifier design note, the design review and the notes on design failures |

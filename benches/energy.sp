@@ -72,5 +72,16 @@ let sa_pj = -charge_sa*supply/4*1e12
 let latch_pj = -charge_latch*supply/4*1e12
 let read_pj = sequencer_pj + row_pj + timing_pj + cell_pj + pch_pj + sa_pj + latch_pj
 print read_pj sequencer_pj row_pj timing_pj cell_pj pch_pj sa_pj latch_pj
+
+* effective switched capacitance of each share, E / VDD^2
+let sequencer_ff = 1e3 * sequencer_pj / supply^2
+let row_ff = 1e3 * row_pj / supply^2
+let timing_ff = 1e3 * timing_pj / supply^2
+let cell_ff = 1e3 * cell_pj / supply^2
+let pch_ff = 1e3 * pch_pj / supply^2
+let sa_ff = 1e3 * sa_pj / supply^2
+let latch_ff = 1e3 * latch_pj / supply^2
+let read_ff = 1e3 * read_pj / supply^2
+print read_ff sequencer_ff row_ff timing_ff cell_ff pch_ff sa_ff latch_ff
 .endc
 .end

@@ -16,8 +16,17 @@ module sequencer (
 
   // reset synchroniser: asserts at once, releases on the second rising edge
   logic [1:0] rst_sync;
+  logic       sync_clk;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // its clock stops once it has released and runs again from the next low phase after rst_n
+  // falls, which clears it at once
+  sg13g2_lgcp_1 sync_gate (
+      .CLK (clk),
+      .GATE(~rst_sync[1]),
+      .GCLK(sync_clk)
+  );
+
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
 

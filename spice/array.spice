@@ -28,6 +28,57 @@ xrow15 pl3 ph3 wl_en wl15 vdd_row vss wordline_driver
 xreplica wl_en pch_n rbl rwl vdd_timing vss replica_column
 xtiming act we_q rst rbl rwl ready0 ready1 ready2 ready3 ready4 ready5 ready6 ready7 ready8 ready9 ready10 ready11 ready12 ready13 ready14 ready15 wl_en pch_n sae wen vdd_timing vss timing_control
 
+* estimated wire, 0.15 fF/um as on the extracted bitline: each ready line runs from its latch to the
+* completion gate beside column 0 (5 um plus 4.98 um a column), sa_q and sa_qb 5 um down to the latch
+xwready0 ready0 vss cparasitic c=1.50f
+xwready1 ready1 vss cparasitic c=2.24f
+xwready2 ready2 vss cparasitic c=2.99f
+xwready3 ready3 vss cparasitic c=3.74f
+xwready4 ready4 vss cparasitic c=4.49f
+xwready5 ready5 vss cparasitic c=5.23f
+xwready6 ready6 vss cparasitic c=5.98f
+xwready7 ready7 vss cparasitic c=6.73f
+xwready8 ready8 vss cparasitic c=7.47f
+xwready9 ready9 vss cparasitic c=8.22f
+xwready10 ready10 vss cparasitic c=8.97f
+xwready11 ready11 vss cparasitic c=9.71f
+xwready12 ready12 vss cparasitic c=10.46f
+xwready13 ready13 vss cparasitic c=11.21f
+xwready14 ready14 vss cparasitic c=11.96f
+xwready15 ready15 vss cparasitic c=12.70f
+xwsaq0 sa_q0 vss cparasitic c=0.75f
+xwsaqb0 sa_qb0 vss cparasitic c=0.75f
+xwsaq1 sa_q1 vss cparasitic c=0.75f
+xwsaqb1 sa_qb1 vss cparasitic c=0.75f
+xwsaq2 sa_q2 vss cparasitic c=0.75f
+xwsaqb2 sa_qb2 vss cparasitic c=0.75f
+xwsaq3 sa_q3 vss cparasitic c=0.75f
+xwsaqb3 sa_qb3 vss cparasitic c=0.75f
+xwsaq4 sa_q4 vss cparasitic c=0.75f
+xwsaqb4 sa_qb4 vss cparasitic c=0.75f
+xwsaq5 sa_q5 vss cparasitic c=0.75f
+xwsaqb5 sa_qb5 vss cparasitic c=0.75f
+xwsaq6 sa_q6 vss cparasitic c=0.75f
+xwsaqb6 sa_qb6 vss cparasitic c=0.75f
+xwsaq7 sa_q7 vss cparasitic c=0.75f
+xwsaqb7 sa_qb7 vss cparasitic c=0.75f
+xwsaq8 sa_q8 vss cparasitic c=0.75f
+xwsaqb8 sa_qb8 vss cparasitic c=0.75f
+xwsaq9 sa_q9 vss cparasitic c=0.75f
+xwsaqb9 sa_qb9 vss cparasitic c=0.75f
+xwsaq10 sa_q10 vss cparasitic c=0.75f
+xwsaqb10 sa_qb10 vss cparasitic c=0.75f
+xwsaq11 sa_q11 vss cparasitic c=0.75f
+xwsaqb11 sa_qb11 vss cparasitic c=0.75f
+xwsaq12 sa_q12 vss cparasitic c=0.75f
+xwsaqb12 sa_qb12 vss cparasitic c=0.75f
+xwsaq13 sa_q13 vss cparasitic c=0.75f
+xwsaqb13 sa_qb13 vss cparasitic c=0.75f
+xwsaq14 sa_q14 vss cparasitic c=0.75f
+xwsaqb14 sa_qb14 vss cparasitic c=0.75f
+xwsaq15 sa_q15 vss cparasitic c=0.75f
+xwsaqb15 sa_qb15 vss cparasitic c=0.75f
+
 * columns
 xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q0 sae sa_q0 sa_qb0 vdd_cell vdd_pch vdd_sa vss column
 xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q1 sae sa_q1 sa_qb1 vdd_cell vdd_pch vdd_sa vss column

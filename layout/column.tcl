@@ -15,11 +15,16 @@ drc off
 snap internal
 cellname rename (UNNAMED) column
 
-# painting in a local frame, optionally mirrored in y
-set ox 0; set oy 0; set fy 0
+# painting in a local frame, optionally mirrored in y or turned a quarter clockwise
+# (local x runs down from oy, local y is the column's x)
+set ox 0; set oy 0; set fy 0; set turn 0
 proc fmt {v} { return [format %.3f $v] }
 proc place {x1 y1 x2 y2} {
-    global ox oy fy
+    global ox oy fy turn
+    if {$turn} {
+        box values [fmt [expr {$ox + $y1}]] [fmt [expr {$oy - $x2}]] [fmt [expr {$ox + $y2}]] [fmt [expr {$oy - $x1}]]
+        return
+    }
     if {$fy} {
         set a [expr {$oy - $y2}]; set b [expr {$oy - $y1}]
     } else {
@@ -369,97 +374,98 @@ via1 $vdd_x $yp
 r nwell [expr {$x0 - 0.31}] [expr {$yp - $invp_w / 2.0 - 0.31}] [expr {$tap0 + 0.66}] [expr {$yp + $invp_w / 2.0 + 0.31}]
 lab vdd_sa m1 [expr {$tap0 + 0.395}] $yp
 
-# input pair, A B B A between dummies
-set fw [expr {$in_w / 2.0}]
-set gi [list g $in_l $fw]
-set gap_i [gap $fw]
-set main_len [expr {0.14 + 5 * 0.16 + 4 * $in_l + 8 * $gap_i}]
-set dum_len [expr {0.14 + 2 * 0.16 + $in_l + 2 * $gap_i}]
-set total [expr {$main_len + 2 * $dum_len + 0.42}]
-set xl [expr {round(($cell_w - $total) / 2.0 * 200) / 200.0}]
-if {$total > $cell_w - 0.21} { error "input pair row is [fmt $total] um, wider than the column" }
-set yB [expr {$wen_y - 0.50}]
-set yA [expr {$yB - 0.40}]
-set ypr [expr {$yA - 0.15 - 0.07 - $fw / 2.0 - 0.05}]
-set ypr [expr {min($ypr, $yA - 0.08 - 0.14 - $fw / 2.0, $yA - 0.105 - 0.18 - $fw / 2.0 + 0.02)}]
-lassign [strip ndiff $xl $ypr [list c $gi c]] dl0 dlg dl1
-set xm [expr {$xl + $dum_len + 0.21}]
-lassign [strip ndiff $xm $ypr [list c $gi c $gi c $gi c $gi c]] qb0 a0 cm0 b0 q0 b1 cm1 a1 qb1
-lassign [strip ndiff [expr {$xm + $main_len + 0.21}] $ypr [list c $gi c]] dr0 drg dr1
-set ftop [expr {$ypr + $fw / 2.0}]
-set fbot [expr {$ypr - $fw / 2.0}]
+# input pair, drawn turned so that it runs down the column: dummy, A A, B B, B B, A A, dummy.
+# sa_qb (A) and sa_q (B) each drain two rows shared by two fingers, and every other row is common.
+set axis [expr {$cell_w / 2.0}]
+set fw [expr {$in_w / 4.0}]
 set hi [expr {$in_l / 2.0}]
+set out_offset [expr {0.16 + 2 * [gap [expr {$load_w / 2.0}]] + $load_l}]
+set y_pair [expr {$wen_y - 0.31}]
+set oy $y_pair; set turn 1
+set segs [list c]
+for {set k 0} {$k < 10} {incr k} { lappend segs [list g $in_l $fw] c }
+set rows [strip ndiff 0 $axis $segs]
+set row {}; set gate {}
+foreach {contact finger} $rows { lappend row $contact; if {$finger ne ""} { lappend gate $finger } }
+set edge_a [expr {$axis - $fw / 2.0}]
+set edge_b [expr {$axis + $fw / 2.0}]
+set ya [expr {$edge_a - 0.37}]
+set yb [expr {$edge_b + 0.37}]
 
-# A gates to bl, B gates to blb
-foreach x [list $a0 $a1] { r poly [expr {$x - $hi}] $ftop [expr {$x + $hi}] $yA; pcon $x $yA }
-foreach x [list $b0 $b1] { r poly [expr {$x - $hi}] $ftop [expr {$x + $hi}] $yB; pcon $x $yB }
-m1h $yA [expr {$blv_x - 0.15}] [expr {$a1 + 0.13}]
-via1 $blv_x $yA
-m1h $yB [expr {$b0 - 0.13}] [expr {$blbv_x + 0.15}]
-via1 $blbv_x $yB
+# rows to the common, sa_qb and sa_q lines
+foreach x $row net {cm cm qb cm q cm q cm qb cm cm} {
+    via1 $x [expr {$axis + [dict get {cm 0 q 1 qb -1} $net] * $out_offset}]
+}
+r m2 [expr {[lindex $row 0] - 0.145}] [expr {$axis - 0.1}] [expr {[lindex $row end] + 0.145}] [expr {$axis + 0.1}]
 
-# dummies tied to vss
-set ydum [expr {$fbot - 0.07 - 0.15}]
-foreach {c0 g c1} [list $dl0 $dlg $dl1 $dr0 $drg $dr1] {
-    r poly [expr {$g - $hi}] $ydum [expr {$g + $hi}] $fbot
-    pcon $g $ydum
-    m1h $ydum [expr {$c0 - 0.08}] [expr {$c1 + 0.08}]
-    m1v $c0 $ydum $ypr
-    m1v $c1 $ydum $ypr
+# A gates to bl on the left, B gates to blb on the right, a contact for each pair of fingers;
+# the dummies are shorted to the common rows beside them
+foreach k {0 1 2 7 8 9} {
+    set x [lindex $gate $k]
+    r poly [expr {$x - $hi}] $ya [expr {$x + $hi}] $edge_a
+}
+foreach k {3 4 5 6} {
+    set x [lindex $gate $k]
+    r poly [expr {$x - $hi}] $edge_b [expr {$x + $hi}] $yb
+}
+foreach {k0 k1 yg line} [list 1 2 $ya $blv_x 7 8 $ya $blv_x 3 4 $yb $blbv_x 5 6 $yb $blbv_x] {
+    r poly [expr {[lindex $gate $k0] - $hi}] [expr {$yg - 0.15}] [expr {[lindex $gate $k1] + $hi}] [expr {$yg + 0.15}]
+    set x [lindex $row $k1]
+    pcon $x $yg
+    r m1 [expr {$x - 0.08}] [expr {min($yg - 0.13, $line - 0.105)}] [expr {$x + 0.08}] [expr {max($yg + 0.13, $line + 0.105)}]
+    via1 $x $line
+}
+foreach k {0 9} {
+    set x [lindex $gate $k]
+    pcon $x $ya
+    r m1 [expr {$x - 0.335}] [expr {$ya - 0.13}] [expr {$x + 0.335}] [expr {$edge_a + 0.1}]
 }
 
-# common and sa_qb straps
-set ys_c [expr {$ypr + $fw / 4.0}]
-set ys_qb [expr {$ypr - $fw / 4.0}]
-via1 $cm0 $ys_c 0; via1 $cm1 $ys_c 0
-m2h $ys_c [expr {$cm0 - 0.1}] [expr {$cm1 + 0.1}]
-via1 $qb0 $ys_qb 0; via1 $qb1 $ys_qb 0
-m2h $ys_qb [expr {$qb0 - 0.1}] [expr {$qb1 + 0.1}]
+# tail beside the pair, drain on a common row
+set y_tail [expr {$edge_b + 0.18 + 0.18 + 0.15 + 0.27 + $tail_w / 2.0}]
+if {$y_tail + 0.13 > $cell_w - $vss_x - 0.26} { error "tail does not fit beside the input pair" }
+set x_drain [lindex $row 7]
+lassign [strip ndiff [expr {$x_drain - 0.15}] $y_tail [list c [list g $tail_l $tail_w] c]] t0 tg t1
+r m1 [expr {$x_drain - 0.08}] [expr {$edge_b - 0.02}] [expr {$x_drain + 0.08}] $y_tail
+r m1 [expr {$t1 - 0.08}] $y_tail [expr {$t1 + 0.08}] [expr {$cell_w - $vss_x + 0.08}]
+set sae_x [expr {$y_tail - $tail_w / 2.0 - 0.27}]
+pcon $tg $sae_x
+via1 $tg $sae_x
+via2 $tg $sae_x
+r m1 [expr {$tg - 0.25}] [expr {$sae_x - 0.105}] [expr {$tg + 0.25}] [expr {$sae_x + 0.105}]
+r m2 [expr {$tg - 0.36}] [expr {$sae_x - 0.1}] [expr {$tg + 0.36}] [expr {$sae_x + 0.1}]
+r m3 [expr {$tg - 0.105}] 0 [expr {$tg + 0.105}] $cell_w
+set pair_len [expr {max([lindex $row end], $t1) + 0.15}]
 
-# tail
-set yt [expr {$fbot - 0.18 - 0.18 - $tail_w / 2.0 - 0.18}]
-set yt [expr {min($yt, $ydum - 0.15 - 0.18 - $tail_w / 2.0 - 0.18)}]
-lassign [strip ndiff [expr {$cm0 - 0.15}] $yt [list c [list g $tail_l $tail_w] c]] t0 tg t1
-m1v $cm0 $yt $ypr
-set tg0 [expr {$tg - $tail_l / 2.0}]
-set tg1 [expr {$tg + $tail_l / 2.0}]
-m1h $yt [expr {$t1 - 0.08}] [expr {$cell_w - $vss_x + 0.08}]
-set sae_x [expr {$tg1 - 0.15}]
-if {$sae_x - 0.15 < $q0 + 0.26} { error "tail gate too short for its contact beside sa_q" }
-set sae_y [expr {$yt - 0.42}]
-r poly [expr {$sae_x - 0.15}] $sae_y [expr {$sae_x + 0.15}] $yt
-pcon $sae_x $sae_y
-via1 $sae_x $sae_y
-r m1 $sae_x [expr {$sae_y - 0.105}] [expr {$sae_x + 0.30}] [expr {$sae_y + 0.105}]
-r m2 [expr {$sae_x - 0.575}] [expr {$sae_y - 0.1}] [expr {$sae_x + 0.145}] [expr {$sae_y + 0.1}]
-via2 [expr {$sae_x - 0.43}] $sae_y
-r m3 0 [expr {$sae_y - 0.105}] $cell_w [expr {$sae_y + 0.105}]
+set turn 0; set oy 0
+set sae_y [expr {$y_pair - $tg}]
 lab sae m3 0.1 $sae_y
+set pair_bot [expr {$y_pair - $pair_len}]
 
-# reset, gates joined to the tail gate
+# reset, its gates on sae through a spur under the supply line
 set g_r [gap $rst_w]
 set hr [expr {max($rst_w, 0.3) / 2.0}]
-set yr [expr {$yt - 0.46 - 0.31 - $hr}]
-set xr [expr {$tg0 - (0.07 + 2 * 0.16 + 3 * $g_r + $rst_l)}]
+set well_top [expr {$pair_bot - 0.31}]
+set yr [expr {$well_top - 0.31 - $hr}]
+set xr [expr {$axis - 0.15 - (0.16 + 2 * $g_r + $rst_l)}]
 lassign [strip pdiff $xr $yr [list c [list g $rst_l $rst_w] c [list g $rst_l $rst_w] c]] rqb rg0 rvdd rg1 rq
 r poly [expr {$rg0 - $rst_l / 2.0}] [expr {$yr + $hr + 0.07}] [expr {$rg1 + $rst_l / 2.0}] [expr {$yr + $hr + 0.20}]
-r poly [expr {$rg1 - $rst_l / 2.0}] $yr [expr {$rg1 + $rst_l / 2.0}] $yt
-m1v $q0 $yr $ypr
-via1 $rqb $yr 0
-via1 $rq $yr 0
-via1 $rvdd $yr 0
-via2 $rvdd $yr 0
-m1v $rqb [expr {$yr - 0.40}] $yr
-m1v $rvdd [expr {$yr - 0.40}] $yr
-r m2 [expr {$rvdd - 0.145}] [expr {$yr - 0.36}] [expr {$rvdd + 0.145}] [expr {$yr + 0.145}]
-r m3 [expr {$rvdd - 0.1}] [expr {$yr - 0.1}] [expr {$vdd_x + 0.1}] [expr {$yr + 0.1}]
-via3 $vdd_x $yr
+set y_reset_gate [expr {$yr + $hr + 0.27}]
+pcon $axis $y_reset_gate
+via1 $axis $y_reset_gate
+via2 $axis $y_reset_gate
+r m1 [expr {$axis - 0.225}] [expr {$y_reset_gate - 0.105}] [expr {$axis + 0.225}] [expr {$y_reset_gate + 0.105}]
+r m2 [expr {$axis - 0.145}] [expr {$y_reset_gate - 0.4}] [expr {$axis + 0.145}] [expr {$y_reset_gate + 0.1}]
+r m3 [expr {$axis - 0.1}] [expr {$y_reset_gate - 0.1}] [expr {$axis + 0.1}] $sae_y
+foreach x [list $rqb $rq] { m1v $x $yr [expr {$yr + 0.40}] }
+via1 [expr {$axis - $out_offset}] $yr 0
+via1 [expr {$axis + $out_offset}] $yr 0
 
 # cross-coupled load, two fingers each
 set hl [expr {$load_w / 4.0}]
 set yl [expr {$yr - $hr - 1.05 - $hl}]
 set gl [list g $load_l [expr {2 * $hl}]]
-set xld [expr {$rqb - 0.15 - 0.16 - 2 * 0.11 - $load_l}]
+set xld [expr {$axis - 0.15 - 2 * $out_offset}]
 lassign [strip pdiff $xld $yl [list c $gl c $gl c $gl c $gl c]] l0 lx0 lqb lx1 l2 ly0 lq ly1 l4
 set ltop [expr {$yl + $hl}]
 set lbot [expr {$yl - $hl}]
@@ -477,39 +483,40 @@ pcon $lqb $ygy
 via1 $lqb $ygy
 r m1 [expr {$lqb - 0.105}] [expr {$ygy - 0.15}] [expr {$lqb + 0.30}] [expr {$ygy + 0.15}]
 
-# outputs
-m2v $rq [expr {$ygx}] $yr
-m2h $ygx $rq $lq
-r m2 [expr {$rq - 0.1}] [expr {$ygx - 0.1}] [expr {$lq + 0.1}] [expr {$ygx + 0.1}]
-m2v $lq [expr {$yl + $hl / 2.0}] $ygx
+# reset source on the load's middle supply row
+m1v $axis [expr {$ltop - 0.1}] $yr
+
+# outputs, both lines from the pair's top sa_qb row to the load's lower gate contact, so that
+# they see the same wiring
+set out_top [expr {$y_pair - [lindex $row 2] + 0.145}]
+foreach x [list $lqb $lq] { m2v $x [expr {$ygy - 0.1}] $out_top }
 via1 $lq [expr {$yl + $hl / 2.0}] 0
-m2v $lqb $ygy $ys_qb
-r m2 [expr {$qb0 - 0.1}] [expr {$ys_qb - 0.1}] [expr {$lqb + 0.1}] [expr {$ys_qb + 0.1}]
 via1 $lqb [expr {$yl - $hl / 2.0}] 0
-lab sa_q m2 $rq [expr {$yr - 0.3}]
+lab sa_q m2 $lq [expr {$yr - 0.3}]
 lab sa_qb m2 $lqb [expr {$yr - 0.3}]
 
-# load supply, metal4 up to the write driver
+# load supply, metal4 up to the write driver, on the axis past the outputs
 foreach x [list $l0 $l2 $l4] {
     via1 $x $yl 0
     r m2 [expr {$x - 0.145}] [expr {$yl - 0.25}] [expr {$x + 0.145}] [expr {$yl + 0.25}]
     via2 $x $yl 0
 }
-r m3 [expr {$l0 - 0.1}] [expr {$yl - 0.145}] [expr {max($l4, $vdd_x) + 0.1}] [expr {$yl + 0.145}]
-via3 $vdd_x $yl
+r m3 [expr {$l0 - 0.1}] [expr {$yl - 0.145}] [expr {$l4 + 0.1}] [expr {$yl + 0.145}]
+via3 $axis $yl
 set tap0 [expr {$l4 + 0.15 + 0.21}]
 r nsd $tap0 [expr {$yl - 0.4}] [expr {$tap0 + 0.42}] [expr {$yl + 0.4}]
 cont nsc [expr {$tap0 + 0.07}] [expr {$yl - 0.33}] [expr {$tap0 + 0.35}] [expr {$yl + 0.33}]
 r m1 [expr {$tap0 + 0.07}] [expr {$yl - 0.38}] [expr {$tap0 + 0.35}] [expr {$yl + 0.38}]
 m1h $yl $l4 [expr {$tap0 + 0.35}]
 if {$xld - 0.31 < 0.3 || $tap0 + 0.66 > $cell_w - 0.31} { error "load row is wider than the column" }
-r nwell [expr {$xld - 0.31}] [expr {$lbot - 0.40}] [expr {$tap0 + 0.66}] [expr {$yt - 0.46}]
-set oy 0
+r nwell [expr {$xld - 0.31}] [expr {$lbot - 0.40}] [expr {$tap0 + 0.66}] $well_top
 r m2 [expr {$vdd_x - 0.145}] [expr {$yp - 0.25}] [expr {$vdd_x + 0.145}] [expr {$yp + 0.25}]
 via2 $vdd_x $yp 0
 via3 $vdd_x $yp
 r m3 [expr {$vdd_x - 0.22}] [expr {$yp - 0.2}] [expr {$vdd_x + 0.22}] [expr {$yp + 0.16}]
-r m4 [expr {$vdd_x - 0.1}] [expr {$yl - 0.145}] [expr {$vdd_x + 0.1}] [expr {$yp + 0.145}]
+r m4 [expr {$vdd_x - 0.1}] [expr {$y_pair - 0.1}] [expr {$vdd_x + 0.1}] [expr {$yp + 0.145}]
+r m4 [expr {$axis - 0.1}] [expr {$y_pair - 0.1}] [expr {$vdd_x + 0.1}] [expr {$y_pair + 0.1}]
+r m4 [expr {$axis - 0.1}] [expr {$yl - 0.145}] [expr {$axis + 0.1}] [expr {$y_pair + 0.1}]
 
 # substrate ties joining both ground lines
 set ypt [expr {$lbot - 0.95}]
@@ -520,8 +527,8 @@ set bottom [expr {$ypt - 0.15}]
 
 # long lines
 foreach x [list $vss_x [expr {$cell_w - $vss_x}]] { m1v $x $ypt [expr {$array_h + 1.0}] }
-m2v $blv_x $yA [expr {$array_h + 1.0}]
-m2v $blbv_x $yB [expr {$array_h + 1.0}]
+m2v $blv_x [expr {$y_pair - [lindex $row 8] - 0.145}] [expr {$array_h + 1.0}]
+m2v $blbv_x [expr {$y_pair - [lindex $row 6] - 0.145}] [expr {$array_h + 1.0}]
 lab bl m2 $blv_x -1.2
 lab blb m2 $blbv_x -1.2
 lab vdd_cell m2 $cvdd_x [expr {$array_h / 2.0 + 0.7}]

@@ -421,24 +421,27 @@ foreach k {0 9} {
     r m1 [expr {$x - 0.335}] [expr {$ya - 0.13}] [expr {$x + 0.335}] [expr {$edge_a + 0.1}]
 }
 
-# tail beside the pair, drain on a common row
-set y_tail [expr {$edge_b + 0.18 + 0.18 + 0.15 + 0.27 + $tail_w / 2.0}]
-if {$y_tail + 0.13 > $cell_w - $vss_x - 0.26} { error "tail does not fit beside the input pair" }
+# tail beside the pair, drain on a common row, as far from sa_q as the vss line allows;
+# sae crosses the pair over the lowest common row so that it passes both outputs alike
+set y_tail [expr {$cell_w - $vss_x - 0.08 - 0.18 - 0.13}]
+set sae_x [expr {$y_tail - $tail_w / 2.0 - 0.27}]
+if {$sae_x - 0.15 < $edge_b + 0.36} { error "tail gate contact too close to the input pair" }
 set x_drain [lindex $row 7]
 lassign [strip ndiff [expr {$x_drain - 0.15}] $y_tail [list c [list g $tail_l $tail_w] c]] t0 tg t1
 r m1 [expr {$x_drain - 0.08}] [expr {$edge_b - 0.02}] [expr {$x_drain + 0.08}] $y_tail
 r m1 [expr {$t1 - 0.08}] $y_tail [expr {$t1 + 0.08}] [expr {$cell_w - $vss_x + 0.08}]
-set sae_x [expr {$y_tail - $tail_w / 2.0 - 0.27}]
-pcon $tg $sae_x
-via1 $tg $sae_x
-via2 $tg $sae_x
-r m1 [expr {$tg - 0.25}] [expr {$sae_x - 0.105}] [expr {$tg + 0.25}] [expr {$sae_x + 0.105}]
-r m2 [expr {$tg - 0.36}] [expr {$sae_x - 0.1}] [expr {$tg + 0.36}] [expr {$sae_x + 0.1}]
-r m3 [expr {$tg - 0.105}] 0 [expr {$tg + 0.105}] $cell_w
+set x_sae [lindex $row 9]
+if {abs($x_sae - $tg) > $tail_l / 2.0 - 0.15} { error "sae row is off the tail gate" }
+pcon $x_sae $sae_x
+via1 $x_sae $sae_x 0
+via2 $x_sae $sae_x 0
+r m1 [expr {$x_sae - 0.105}] [expr {$sae_x - 0.225}] [expr {$x_sae + 0.105}] [expr {$sae_x + 0.225}]
+r m2 [expr {$x_sae - 0.1}] [expr {$sae_x - 0.1}] [expr {$x_sae + 0.1}] [expr {$sae_x + 0.62}]
+r m3 [expr {$x_sae - 0.105}] 0 [expr {$x_sae + 0.105}] $cell_w
 set pair_len [expr {max([lindex $row end], $t1) + 0.15}]
 
 set turn 0; set oy 0
-set sae_y [expr {$y_pair - $tg}]
+set sae_y [expr {$y_pair - $x_sae}]
 lab sae m3 0.1 $sae_y
 set pair_bot [expr {$y_pair - $pair_len}]
 

@@ -242,8 +242,9 @@ set oy 0; set fy 0
 r nwell $well0 -1.0 $well1 [expr {$array_h + 1.0}]
 r m2 [expr {$cvdd_x - 0.1}] -1.0 [expr {$cvdd_x + 0.1}] [expr {$array_h + 1.0}]
 
-# devices in a row along x with vertical gates. A segment is c (contact),
-# g L W (gate) or n (bare diffusion between series gates), and the centers are returned.
+# devices in a row along x with vertical gates. A segment is c (contact, optionally c LO HI for
+# its metal from yc + LO to yc + HI), g L W (gate) or n (bare diffusion between series gates),
+# and the centers are returned.
 proc strip {dtype x0 yc segs} {
     set n [llength $segs]
     set out {}
@@ -261,8 +262,10 @@ proc strip {dtype x0 yc segs} {
                 set hh [expr {$h / 2.0}]
                 r $dtype [expr {$x - 0.07}] [expr {$yc - $hh}] [expr {$x + 0.23}] [expr {$yc + $hh}]
                 set ct [expr {$dtype eq "pdiff" ? "pdc" : "ndc"}]
-                cont $ct $x [expr {$yc - $hh + 0.07}] [expr {$x + 0.16}] [expr {$yc + $hh - 0.07}]
-                r m1 $x [expr {$yc - $hh + 0.02}] [expr {$x + 0.16}] [expr {$yc + $hh - 0.02}]
+                lassign [list [expr {0.02 - $hh}] [expr {$hh - 0.02}]] lo hi
+                if {[llength $s] == 3} { lassign [lrange $s 1 2] lo hi }
+                cont $ct $x [expr {$yc + $lo + 0.05}] [expr {$x + 0.16}] [expr {$yc + $hi - 0.05}]
+                r m1 $x [expr {$yc + $lo}] [expr {$x + 0.16}] [expr {$yc + $hi}]
                 lappend out [expr {$x + 0.08}]
                 set x [expr {$x + 0.16}]
                 set x [expr {$x + ($i + 1 < $n && [lindex $segs [expr {$i + 1}] 2] < $h ? 0.14 : 0.11)}]
@@ -382,8 +385,15 @@ set hi [expr {$in_l / 2.0}]
 set out_offset [expr {0.16 + 2 * [gap [expr {$load_w / 2.0}]] + $load_l}]
 set y_pair [expr {$wen_y - 0.31}]
 set oy $y_pair; set turn 1
-set segs [list c]
-for {set k 0} {$k < 10} {incr k} { lappend segs [list g $in_l $fw] c }
+# Contacts cover only part of the inner rows, the common ones in the middle and the drains at
+# their outer ends, which cuts the coupling between each output and the common rows beside it.
+set full [expr {$fw / 2.0 - 0.02}]
+set part [dict create full [list c] cm [list c -0.3 0.3] q [list c 0.25 $full] qb [list c -$full -0.25]]
+set segs {}
+foreach net {full cm qb cm q cm q full qb cm full} {
+    if {$segs ne ""} { lappend segs [list g $in_l $fw] }
+    lappend segs [dict get $part $net]
+}
 set rows [strip ndiff 0 $axis $segs]
 set row {}; set gate {}
 foreach {contact finger} $rows { lappend row $contact; if {$finger ne ""} { lappend gate $finger } }
@@ -399,7 +409,7 @@ foreach x $row net {cm cm qb cm q cm q cm qb cm cm} {
 r m2 [expr {[lindex $row 0] - 0.145}] [expr {$axis - 0.1}] [expr {[lindex $row end] + 0.145}] [expr {$axis + 0.1}]
 
 # A gates to bl on the left, B gates to blb on the right, a contact for each pair of fingers;
-# the dummies are shorted to the common rows beside them
+# each dummy's gate is strapped to the outer common row beside it
 foreach k {0 1 2 7 8 9} {
     set x [lindex $gate $k]
     r poly [expr {$x - $hi}] $ya [expr {$x + $hi}] $edge_a
@@ -415,10 +425,10 @@ foreach {k0 k1 yg line} [list 1 2 $ya $blv_x 7 8 $ya $blv_x 3 4 $yb $blbv_x 5 6 
     r m1 [expr {$x - 0.08}] [expr {min($yg - 0.13, $line - 0.105)}] [expr {$x + 0.08}] [expr {max($yg + 0.13, $line + 0.105)}]
     via1 $x $line
 }
-foreach k {0 9} {
+foreach k {0 9} side {-1 1} {
     set x [lindex $gate $k]
     pcon $x $ya
-    r m1 [expr {$x - 0.335}] [expr {$ya - 0.13}] [expr {$x + 0.335}] [expr {$edge_a + 0.1}]
+    r m1 [expr {$x - 0.08 + min($side, 0) * 0.255}] [expr {$ya - 0.13}] [expr {$x + 0.08 + max($side, 0) * 0.255}] [expr {$edge_a + 0.1}]
 }
 
 # tail beside the pair, drain on a common row, as far from sa_q as the vss line allows;

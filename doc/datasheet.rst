@@ -541,7 +541,7 @@ Layout
 
 .. image:: column_layout.png
 
-The drawn column. The sense amplifier's input pair is placed as ABBA with dummies at both ends.
+The drawn column (commit d118e4a). The sense amplifier's input pair runs down the column as dummy, A A, B B, B B, A A, dummy on one diffusion, below the write driver.
 
 Rows that do not apply
 ----------------------

@@ -385,14 +385,21 @@ set hi [expr {$in_l / 2.0}]
 set out_offset [expr {0.16 + 2 * [gap [expr {$load_w / 2.0}]] + $load_l}]
 set y_pair [expr {$wen_y - 0.31}]
 set oy $y_pair; set turn 1
-# Contacts cover only part of the inner rows, the common ones in the middle and the drains at
-# their outer ends, which cuts the coupling between each output and the common rows beside it.
+# the inner rows are contacted over part of their width, the common ones in the middle and the
+# drains at their outer ends, to cut the coupling between each output and the common rows; the
+# two outer rows and the tail's drain row take the whole width
+set nets {cm cm qb cm q cm q cm qb cm cm}
+set tail_row 7
 set full [expr {$fw / 2.0 - 0.02}]
-set part [dict create full [list c] cm [list c -0.3 0.3] q [list c 0.25 $full] qb [list c -$full -0.25]]
+set part [dict create cm [list c -0.3 0.3] q [list c 0.25 $full] qb [list c -$full -0.25]]
 set segs {}
-foreach net {full cm qb cm q cm q full qb cm full} {
-    if {$segs ne ""} { lappend segs [list g $in_l $fw] }
-    lappend segs [dict get $part $net]
+for {set k 0} {$k < [llength $nets]} {incr k} {
+    if {$k > 0} { lappend segs [list g $in_l $fw] }
+    if {$k in [list 0 $tail_row [expr {[llength $nets] - 1}]]} {
+        lappend segs c
+    } else {
+        lappend segs [dict get $part [lindex $nets $k]]
+    }
 }
 set rows [strip ndiff 0 $axis $segs]
 set row {}; set gate {}
@@ -403,7 +410,7 @@ set ya [expr {$edge_a - 0.37}]
 set yb [expr {$edge_b + 0.37}]
 
 # rows to the common, sa_qb and sa_q lines
-foreach x $row net {cm cm qb cm q cm q cm qb cm cm} {
+foreach x $row net $nets {
     via1 $x [expr {$axis + [dict get {cm 0 q 1 qb -1} $net] * $out_offset}]
 }
 r m2 [expr {[lindex $row 0] - 0.145}] [expr {$axis - 0.1}] [expr {[lindex $row end] + 0.145}] [expr {$axis + 0.1}]
@@ -425,10 +432,11 @@ foreach {k0 k1 yg line} [list 1 2 $ya $blv_x 7 8 $ya $blv_x 3 4 $yb $blbv_x 5 6 
     r m1 [expr {$x - 0.08}] [expr {min($yg - 0.13, $line - 0.105)}] [expr {$x + 0.08}] [expr {max($yg + 0.13, $line + 0.105)}]
     via1 $x $line
 }
-foreach k {0 9} side {-1 1} {
+foreach k {0 9} outer [list 0 [expr {[llength $row] - 1}]] {
     set x [lindex $gate $k]
+    set xo [lindex $row $outer]
     pcon $x $ya
-    r m1 [expr {$x - 0.08 + min($side, 0) * 0.255}] [expr {$ya - 0.13}] [expr {$x + 0.08 + max($side, 0) * 0.255}] [expr {$edge_a + 0.1}]
+    r m1 [expr {min($x, $xo) - 0.08}] [expr {$ya - 0.13}] [expr {max($x, $xo) + 0.08}] [expr {$edge_a + 0.1}]
 }
 
 # tail beside the pair, drain on a common row, as far from sa_q as the vss line allows;
@@ -436,7 +444,7 @@ foreach k {0 9} side {-1 1} {
 set y_tail [expr {$cell_w - $vss_x - 0.08 - 0.18 - 0.13}]
 set sae_x [expr {$y_tail - $tail_w / 2.0 - 0.27}]
 if {$sae_x - 0.15 < $edge_b + 0.36} { error "tail gate contact too close to the input pair" }
-set x_drain [lindex $row 7]
+set x_drain [lindex $row $tail_row]
 lassign [strip ndiff [expr {$x_drain - 0.15}] $y_tail [list c [list g $tail_l $tail_w] c]] t0 tg t1
 r m1 [expr {$x_drain - 0.08}] [expr {$edge_b - 0.02}] [expr {$x_drain + 0.08}] $y_tail
 r m1 [expr {$t1 - 0.08}] $y_tail [expr {$t1 + 0.08}] [expr {$cell_w - $vss_x + 0.08}]

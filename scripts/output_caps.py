@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# Capacitance of the sense amplifier's outputs in the drawn column's extracted netlist: every
-# extracted capacitor on the net plus the zero-bias junction of every MOS drain or source on it.
 
 import os
 import re
@@ -67,7 +65,8 @@ def junction(words, nets):
 
 
 def output_caps(text, nets=NETS):
-    """(wire, junction) capacitance in F of each net."""
+    """(wire, junction) capacitance in F of each net: every extracted capacitor on it, and the
+    zero-bias junction of every MOS drain and source on it. Gates are not counted."""
     lines = statements(text)
     if sum(line.lower().startswith(".subckt") for line in lines) != 1:
         raise Garbled("expected exactly one flat .subckt")

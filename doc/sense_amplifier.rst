@@ -77,7 +77,7 @@ The A gates are contacted on the ``bl`` side and the B gates on the ``blb`` side
 
 The ``output_caps`` bench reads the column's extracted netlist and sums, for each output, every extracted capacitor on it and the zero-bias junction of every drain and source on it, from AD and PD and the kit's cjorbot and cjorsti (``sg13g2_moslv_parm.lib``). Gate capacitance is not counted. Row ``sa_cap_mismatch`` holds the difference within 2% of the mean. The first drawn pair, qb0, A, cm, B, q, B, cm, A, qb1 with its dummies on separate diffusion, gave ``sa_qb`` both of A's outer drain ends against one shared drain of B.
 
-The common source carries more than before: 2.90 fF of wire and 5.15 fF of junction in the extracted netlist, against 1.48 fF and 2.11 fF with the first pair. The pair now has seven common rows instead of two, and Magic gives the second terminal of the first shorted dummy the whole node's diffusion area and perimeter (1.80 um2 and 21.3 um) in place of its own outer row (0.39 um2 and 2.98 um), so about 1.8 fF of that junction is not in the layout. In the one-column read (``column_read`` bench, extracted column, ``--samples 0``, commit d118e4a) stage 3, from ``sae`` to the restoring stage, is 1.155 ns at tt and 1.977 ns at slow and 0 C, against 1.058 ns and 1.805 ns with the first pair. With that terminal set to its own row by hand in the same deck, stage 3 is 1.108 ns and 1.896 ns.
+The common source carries 2.90 fF of wire and 5.15 fF of junction in the extracted netlist, against 1.48 fF and 2.11 fF with the first pair. The pair now has seven common rows instead of two, and Magic gives the second terminal of the first shorted dummy the whole node's diffusion area and perimeter (1.80 um2 and 21.3 um) in place of its own outer row (0.39 um2 and 2.98 um), so about 1.8 fF of that junction is not in the layout. In the one-column read (``column_read`` bench, extracted column, ``--samples 0``, commit d118e4a) stage 3, from ``sae`` to the restoring stage, is 1.155 ns at tt and 1.977 ns at slow and 0 C, against 1.058 ns and 1.805 ns with the first pair. With that terminal set to its own row by hand in the same deck, stage 3 is 1.108 ns and 1.896 ns.
 
 Input common-mode headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

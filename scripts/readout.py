@@ -55,6 +55,25 @@ def splits(signals, columns, vdd):
     return found
 
 
+def decision_splits(signals, columns, vdd, window):
+    """bl - blb of each column when its restoring stage trips after each rising 50% crossing of sae, signed
+    so that a split that agrees with the decision is positive, as (time, column, volts). The set side trips
+    when bl is the higher input, the clear side when blb is."""
+    time = signals["time"]
+    found = []
+    for moment in crossings(time, signals["sae"], vdd / 2):
+        for column, latch in columns:
+            trips = [(edge, sign) for side, sign in (("set", 1), ("clear", -1))
+                     for edge in crossings(time, signals[f"{latch}.{side}"], vdd / 2) if moment < edge < moment + window]
+            if not trips:
+                raise Garbled(f"{latch} never trips after sae rises at {moment * 1e9:.3f} ns")
+            edge, sign = min(trips)
+            bl = numpy.interp(edge, time, signals[f"{column}.bl"])
+            blb = numpy.interp(edge, time, signals[f"{column}.blb"])
+            found.append((edge, column, sign * (bl - blb)))
+    return found
+
+
 def access_times(signals, outputs, vdd, window):
     """For each rising clock edge, the time from it to the last output crossing 50% within window after it."""
     time = signals["time"]
@@ -153,6 +172,11 @@ def figures(signals, vdd):
     wordlines = [name for name in signals if name.split(".")[-1].startswith("wl") and name.split(".")[-1][2:].isdigit()]
     restoring = [name for name in signals if name.split(".")[-1] in ("set", "clear")]
     plain.update({name: signals[name] for name in wordlines + restoring})
+    deciding = [("xcolumn0", "xlatch0"), ("xcolumn15", "xlatch15")]
+    if restoring:
+        for _, latch in deciding:
+            for side in ("set", "clear"):
+                plain[f"{latch}.{side}"] = signals[named(f"{latch}.{side}")]
 
     split = splits(plain, ("xcolumn0", "xcolumn15"), vdd)
     access = access_times(plain, outputs, vdd, 20e-9)
@@ -181,6 +205,8 @@ def figures(signals, vdd):
         result["restore_to_dout_ns"] = max(dout - settled for _, _, _, settled, dout in timed) * 1e9
         result["bl_swing_mv"] = max(swings(plain, ("xcolumn0", "xcolumn15"), [edge for edge, *_ in timed],
                                            vdd, 20e-9)) * 1e3
+    if restoring:
+        result["split_decision_mv"] = min(volts for _, _, volts in decision_splits(plain, deciding, vdd, 20e-9)) * 1e3
     return result
 
 

@@ -58,6 +58,52 @@ def test_wordline_delay():
     assert readout.figures(signals(), VDD)["wl_far_ns"] == pytest.approx(0.3, abs=0.01)
 
 
+def decided(table, trips=(11.5e-9, 11.5e-9), sides=("set", "set")):
+    """Restoring-stage outputs of columns 0 and 15, the named side of each rising at the given time."""
+    for latch, moment, side in zip(("xlatch0", "xlatch15"), trips, sides):
+        for name in ("set", "clear"):
+            table[f"xmacro.xarray.{latch}.{name}"] = (ramp(moment - 0.05e-9, moment + 0.05e-9) if name == side
+                                                      else numpy.zeros_like(TIME))
+    return table
+
+
+def test_split_at_decision_known_answer():
+    # blb falls 130 mV a ns from 10 ns and the restoring stage trips at 11.5 ns
+    assert readout.figures(decided(signals()), VDD)["split_decision_mv"] == pytest.approx(195, abs=1)
+
+
+def test_split_at_decision_against_the_decision_is_negative():
+    table = decided(signals(), sides=("clear", "set"))
+    assert readout.figures(table, VDD)["split_decision_mv"] == pytest.approx(-195, abs=1)
+
+
+def test_split_at_decision_of_blb_side():
+    # bl falls instead of blb, so the clear side decides and the split counts positive
+    table = signals()
+    table["xcolumn0.bl"], table["xcolumn0.blb"] = table["xcolumn0.blb"], table["xcolumn0.bl"].copy()
+    table = decided(table, sides=("clear", "set"))
+    assert readout.figures(table, VDD)["split_decision_mv"] == pytest.approx(195, abs=1)
+
+
+@pytest.mark.parametrize("trips", [(11.2e-9, 11.8e-9), (11.8e-9, 11.2e-9)])
+def test_split_at_decision_takes_smaller_column(trips):
+    assert readout.figures(decided(signals(), trips), VDD)["split_decision_mv"] == pytest.approx(156, abs=1)
+
+
+def test_split_at_decision_needs_both_columns():
+    table = decided(signals())
+    del table["xmacro.xarray.xlatch15.clear"]
+    with pytest.raises(readout.Garbled):
+        readout.figures(table, VDD)
+
+
+def test_split_at_decision_needs_a_trip():
+    table = decided(signals())
+    table["xmacro.xarray.xlatch0.set"] = numpy.zeros_like(TIME)
+    with pytest.raises(readout.Garbled):
+        readout.figures(table, VDD)
+
+
 def repeated_read(bump):
     """A read at 10 ns that toggles nothing, with a small bump on dout0 whose size is known."""
     table = signals(dout_times=())
@@ -100,6 +146,13 @@ def test_script_prints_figures(tmp_path):
     done = run(tmp_path)
     assert done.returncode == 0
     assert "split_mv = 130" in done.stdout
+
+
+def test_script_prints_split_at_decision(tmp_path):
+    write(tmp_path, decided(signals()))
+    done = run(tmp_path)
+    assert done.returncode == 0
+    assert "split_decision_mv = 195" in done.stdout
 
 
 def test_missing_table_fails(tmp_path):

@@ -4,17 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {pull-ups long and narrow
-to keep them weak} -70 -200 0 0 0.2 0.2 {}
-T {pull-downs about twice
+T {pull-ups long and narrow to keep
+them weak: write margin 350 mV
+at slow with the narrow access} -70 -220 0 0 0.2 0.2 {}
+T {pull-downs four times
 the access width for
 read stability} -70 130 0 0 0.2 0.2 {}
-T {access,
-minimum l} -350 -170 0 0 0.2 0.2 {}
-T {access,
-minimum l} 280 -170 0 0 0.2 0.2 {}
+T {access, minimum w and l:
+0.8 of the 0.3 um device's
+read current (narrow-width
+effect), lower wordline load} -440 -200 0 0 0.2 0.2 {}
+T {access, minimum w and l:
+0.8 of the 0.3 um device's
+read current (narrow-width
+effect), lower wordline load} 280 -200 0 0 0.2 0.2 {}
 T {every nmos stays at minimum length, because the lv nmos off-current rises with l here
-(about 3x from 0.13 to 0.2 um at ff, 70 C)} -340 280 0 0 0.2 0.2 {}
+(access device at ff, 70 C: 0.29 nA at 0.13 um, 0.66 nA at 0.18 um, 2.0 nA at 0.3 um)} -340 280 0 0 0.2 0.2 {}
 N -320 -280 260 -280 {lab=wl}
 N -260 -280 -260 -40 {lab=wl}
 N 260 -280 260 -40 {lab=wl}
@@ -67,7 +72,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -20 3 1 {name=Max0
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -75,7 +80,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -20 1 0 {name=Max1
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -8,6 +8,10 @@ xreplica0 rbl rblb rwl vdd vss replica_cell
 xreplica1 rbl rblb rwl vdd vss replica_cell
 xreplica2 rbl rblb rwl vdd vss replica_cell
 xreplica3 rbl rblb rwl vdd vss replica_cell
+xreplica4 rbl rblb rwl vdd vss replica_cell
+xreplica5 rbl rblb rwl vdd vss replica_cell
+xreplica6 rbl rblb rwl vdd vss replica_cell
+xreplica7 rbl rblb rwl vdd vss replica_cell
 
 * row load on rwl: cells of fixed state whose access devices see no voltage, so no read current flows
 xrowload0 vss vdd rwl vdd vss replica_cell
@@ -18,10 +22,6 @@ xrowload4 vss vdd rwl vdd vss replica_cell
 xrowload5 vss vdd rwl vdd vss replica_cell
 xrowload6 vss vdd rwl vdd vss replica_cell
 xrowload7 vss vdd rwl vdd vss replica_cell
-xrowload8 vss vdd rwl vdd vss replica_cell
-xrowload9 vss vdd rwl vdd vss replica_cell
-xrowload10 vss vdd rwl vdd vss replica_cell
-xrowload11 vss vdd rwl vdd vss replica_cell
 
 * column load on rbl, wordlines held at vss; cells of fixed state, so no dummy sits metastable
 xcolumnload0 rbl rblb vss vdd vss replica_cell
@@ -32,10 +32,6 @@ xcolumnload4 rbl rblb vss vdd vss replica_cell
 xcolumnload5 rbl rblb vss vdd vss replica_cell
 xcolumnload6 rbl rblb vss vdd vss replica_cell
 xcolumnload7 rbl rblb vss vdd vss replica_cell
-xcolumnload8 rbl rblb vss vdd vss replica_cell
-xcolumnload9 rbl rblb vss vdd vss replica_cell
-xcolumnload10 rbl rblb vss vdd vss replica_cell
-xcolumnload11 rbl rblb vss vdd vss replica_cell
 
 * column periphery, sense and write disabled
 xprecharge rbl rblb pch_n vdd precharge

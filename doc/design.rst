@@ -39,8 +39,8 @@ Cycle
      - precharge turns off at once: ``pch_n = (act or rwl_high) and not rst and not (complete and rwl_low)``
    * - address settles
      - ``wl_en = go and (not done or we_q)``, where ``go = act and not rst`` through an inverter and a NOR matched to the predecoder; act reaches ``go`` one gate (the sequencer's XOR) after the address registers reach the predecoder, and ``wl_en`` is two gates later again, so the predecoded lines have settled when the row driver is enabled
-   * - replica bitline falls past the detector
-     - the detector output raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); ``done`` is latched from it until act falls and ends ``wl_en`` in reads
+   * - replica bitline falls past the detectors
+     - the first detector raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); in reads a second detector beside it ends ``wl_en`` through the wl_en driver itself (``rbl_low_row and not we_q`` pulls it low), so the row closes about 0.1 ns after ``sae``; ``done`` is latched from the first detector until act falls and holds ``wl_en`` low once the replica bitline is precharged again
    * - all 16 output latches report ready
      - ``complete`` is latched until act falls and ends ``sae``
    * - replica wordline seen below the Schmitt detector's trip point
@@ -48,12 +48,12 @@ Cycle
    * - act falls
      - in writes ``wl_en`` and ``wen`` fall, and precharge restarts once the replica wordline is seen low; both latches clear
 
-``sae`` is taken from the detector and not from ``done``, two gates earlier. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
+``sae`` and the end of the row are both taken from the replica bitline's detectors and not from ``done``, two gates earlier. The end of the row has its own detector, so the series devices that it drives in the wl_en driver add no load to the ``sae`` path, and the replica bitline stops falling when the replica wordline falls with the row. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
 
 Replica column
 --------------
 
-The replica wordline is driven by a 17th wordline driver with both predecoded inputs at vdd and carries the gates of 16 cells like a data row. Four replica cells (a bit cell with its blb-side node tied to vdd, so it holds 0 through its own pull-down) discharge the replica bitline. The other 12 cells on the replica bitline and the 12 row loads on the replica wordline are replica cells too, because a plain cell that is never written stays at its metastable point in simulation. The row loads have bl at vss and blb at vdd, so they draw no read current. The replica bitline also carries a precharge cell, a sense-amplifier gate and a write-driver drain, like a data bitline.
+The replica wordline is driven by a 17th wordline driver with both predecoded inputs at vdd and carries the gates of 16 cells like a data row. Eight replica cells (a bit cell with its blb-side node tied to vdd, so it holds 0 through its own pull-down) discharge the replica bitline, twice as many as in the first build, so that the replica's own discharge stays a small part of the wordline-to-sae stage with the weaker cell. The other 8 cells on the replica bitline and the 8 row loads on the replica wordline are replica cells too, because a plain cell that is never written stays at its metastable point in simulation. The row loads have bl at vss and blb at vdd, so they draw no read current. The replica bitline also carries a precharge cell, a sense-amplifier gate and a write-driver drain, like a data bitline.
 
 Output latch and completion
 ---------------------------

@@ -38,9 +38,9 @@ Cycle
    * - act rises
      - precharge turns off at once: ``pch_n = (act or rwl_high) and not rst and not (complete and rwl_low)``
    * - address settles
-     - ``wl_en = go and (not done or we_q)``, where ``go = act and not rst`` through an inverter and a NOR matched to the predecoder; act reaches ``go`` one gate (the sequencer's XOR) after the address registers reach the predecoder, and ``wl_en`` is two gates later again, so the predecoded lines have settled when the row driver is enabled
+     - ``wl_en = go and (running or we_q)``, where ``go = act and not rst`` through an inverter and a NOR matched to the predecoder, and ``running`` falls once ``done`` is set; act reaches ``go`` one gate (the sequencer's XOR) after the address registers reach the predecoder, and ``wl_en`` is two gates later again, so the predecoded lines have settled when the row driver is enabled
    * - replica bitline falls past the detectors
-     - the first detector raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); in reads a second detector beside it ends ``wl_en`` through the wl_en driver itself (``rbl_low_row and not we_q`` pulls it low), so the row closes about 0.1 ns after ``sae``; ``done`` is latched from the first detector until act falls and holds ``wl_en`` low once the replica bitline is precharged again
+     - the detector output raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); in reads the gate before the wl_en driver takes rbl itself (``wl_en = go and (we_q or (running and rbl))``), so ``wl_en`` falls as ``sae`` rises and the row closes about 0.1 ns after ``sae``; ``done`` is latched from the detector until act falls, and ``running``, its complement, holds ``wl_en`` low once the replica bitline is precharged again
    * - all 16 output latches report ready
      - ``complete`` is latched until act falls and ends ``sae``
    * - replica wordline seen below the Schmitt detector's trip point
@@ -48,12 +48,71 @@ Cycle
    * - act falls
      - in writes ``wl_en`` and ``wen`` fall, and precharge restarts once the replica wordline is seen low; both latches clear
 
-``sae`` and the end of the row are both taken from the replica bitline's detectors and not from ``done``, two gates earlier. The end of the row has its own detector, so the series devices that it drives in the wl_en driver add no load to the ``sae`` path, and the replica bitline stops falling when the replica wordline falls with the row. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
+``sae`` and the end of the row are both taken from the replica bitline and not from ``done``, two gates earlier. The gate before the wl_en driver acts as the row's own detector, so the end of the row adds no load to the ``sae`` detector, and the replica wordline falls with the row. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
 
 Replica column
 --------------
 
 The replica wordline is driven by a 17th wordline driver with both predecoded inputs at vdd and carries the gates of 16 cells like a data row. Eight replica cells (a bit cell with its blb-side node tied to vdd, so it holds 0 through its own pull-down) discharge the replica bitline, twice as many as in the first build, so that the replica's own discharge stays a small part of the wordline-to-sae stage with the weaker cell. The other 8 cells on the replica bitline and the 8 row loads on the replica wordline are replica cells too, because a plain cell that is never written stays at its metastable point in simulation. The row loads have bl at vss and blb at vdd, so they draw no read current. The replica bitline also carries a precharge cell, a sense-amplifier gate and a write-driver drain, like a data bitline.
+
+Bit cell
+--------
+
+The cell has 0.64/0.13 um pull-downs, 0.15/0.13 um access devices and 0.15/0.4 um pull-ups. The access device is at the kit's minimum width and length. Its read current was taken from the ``read_current`` bench, which puts one access device in series with the pull-down with bitline, wordline and the high node at vdd, and prints the off-current of the same pair with its wordline at vss beside it (``signoff sim signoff/korvel.toml read_current``, commit 75466a2).
+
+.. list-table:: Read current of the access device and pull-down, and off-current of the access device
+   :header-rows: 1
+
+   * - W/L (um)
+     - read, tt (uA)
+     - read, slow (uA)
+     - off, fast (nA)
+   * - 0.15/0.13
+     - 67.4
+     - 38.4
+     - 0.29
+   * - 0.15/0.18
+     - 58.1
+     - 32.8
+     - 0.66
+   * - 0.15/0.25
+     - 49.8
+     - 28.8
+     - 1.45
+   * - 0.15/0.30
+     - 45.1
+     - 26.6
+     - 1.99
+   * - 0.15/0.40
+     - 38.0
+     - 23.1
+     - 2.80
+   * - 0.20/0.13
+     - 69.3
+     - 38.4
+     - 0.24
+   * - 0.20/0.25
+     - 58.6
+     - 34.5
+     - 1.37
+   * - 0.20/0.40
+     - 46.8
+     - 29.0
+     - 2.61
+   * - 0.30/0.13 (first build)
+     - 84.4
+     - 46.8
+     - 0.30
+   * - 0.30/0.25
+     - 78.1
+     - 46.9
+     - 1.60
+   * - 0.30/0.40
+     - 65.0
+     - 41.1
+     - 2.86
+
+The kit's NMOS carries more current per um as it narrows, so the minimum width keeps 0.80 of the first build's current at tt and 0.82 at slow. Half the current would need a length near 0.33 um, where the off-current is seven times that at 0.13 um. One access device of every cell leaks from its precharged bitline in standby, so such a cell would add about 0.4 uA to the macro's standby at fast. The narrow device still lowers the wordline's gate load and raises the read SNM, and the bitline falls to ground before ``sae`` with either device (failure notes "Minimum-width access device reads 0.8 of the current, not half" and "Bitline swing stays at the full supply after the early row close").
 
 Output latch and completion
 ---------------------------

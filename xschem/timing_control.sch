@@ -16,21 +16,18 @@ T {active_n drives
 the latch clears} 1260 -140 0 0 0.2 0.2 {}
 T {done latch, cleared while act is low; the series pair
 sets done, MDNA clears it; running rises only at the
-next cycle, and MXNA makes it fall first to end wl_en} 1480 -140 0 0 0.2 0.2 {}
-T {wl_en = active and (not done or we_q); act passes an inverter
-and a nor matched to the predecoder, then two more gates, so
-wl_en rises after the address; MEPG ends wl_en when act falls} 2440 -140 0 0 0.2 0.2 {}
-T {wl_en = not (wl_en_n or (rbl_low_row and we_n)) into
-17 nand3 inputs and the wire; MWLER and MWLEP in
-series, 5 um each, rise as fast as one 3 um pmos;
-MWLEP long for leakage, MWLEW only holds writes} 3180 -200 0 0 0.2 0.2 {}
-T {MWLRN and MWLWN end wl_en one
-gate after the replica detector,
-beside sae, so the row closes
-about 0.1 ns after sae in reads} 3560 830 0 0 0.2 0.2 {}
-T {second replica detector, sized
-as the first, so that ending the
-row adds no load to the sae path} 3900 -140 0 0 0.2 0.2 {}
+next cycle, and holds wl_en off once rbl is precharged} 1480 -140 0 0 0.2 0.2 {}
+T {wl_en = active and (we_q or (running and rbl)); act passes an
+inverter and a nor matched to the predecoder, then two more gates,
+so wl_en rises after the address; MEPG ends wl_en when act falls} 2440 -200 0 0 0.2 0.2 {}
+T {MEPR and MENR take rbl itself, so in
+reads wl_en falls two gates after the
+replica bitline, as sae rises, and the
+row closes about 0.1 ns after sae; MENX
+and MEPW widened for the deeper stacks} 2440 830 0 0 0.2 0.2 {}
+T {17 nand3 inputs and
+the wire, pmos long
+for leakage} 3180 -140 0 0 0.2 0.2 {}
 T {CWLE, about 35 um of
 metal2 along 17 rows} 3460 560 0 0 0.2 0.2 {}
 T {completion: one nand4 for each group of four output latches,
@@ -63,8 +60,8 @@ output, the three deep stack releases precharge; long pmos for leakage} 1620 342
 T {51 precharge gates and
 the wire, pmos long
 for leakage} 2640 3420 0 0 0.2 0.2 {}
-N -280 0 4100 0 {lab=vdd}
-N -160 800 4100 800 {lab=vss}
+N -280 0 3440 0 {lab=vdd}
+N -160 800 3440 800 {lab=vss}
 N -200 0 -200 3600 {lab=vdd}
 N -160 800 -160 4400 {lab=vss}
 N -200 1200 4310 1200 {lab=vdd}
@@ -181,9 +178,19 @@ N 2520 130 2520 280 {lab=wl_en_n}
 N 2520 280 2780 280 {lab=wl_en_n}
 N 2780 400 3060 400 {lab=wl_en_n}
 N 3060 400 3060 430 {lab=wl_en_n}
-N 2780 490 2780 670 {lab=wl_en_mid}
-N 3060 490 3060 540 {lab=wl_en_mid}
-N 3060 540 2780 540 {lab=wl_en_mid}
+N 2780 490 2780 550 {lab=wl_en_read}
+N 2780 610 2780 670 {lab=wl_en_mid}
+N 2780 580 2790 580 {lab=vss}
+N 2700 580 2740 580 {lab=rbl}
+N 2780 160 2900 160 {lab=wl_en_up}
+N 2900 160 2900 190 {lab=wl_en_up}
+N 2900 250 2900 280 {lab=wl_en_n}
+N 2780 280 2900 280 {lab=wl_en_n}
+N 2900 220 2910 220 {lab=vdd}
+N 2910 220 2910 0 {lab=vdd}
+N 2820 220 2860 220 {lab=rbl}
+N 3060 490 3060 640 {lab=wl_en_mid}
+N 3060 640 2780 640 {lab=wl_en_mid}
 N 2780 730 2780 800 {lab=vss}
 N 2780 460 2790 460 {lab=vss}
 N 2780 700 2790 700 {lab=vss}
@@ -201,40 +208,12 @@ N 2780 340 3220 340 {lab=wl_en_n}
 N 3260 70 3260 0 {lab=vdd}
 N 3260 100 3270 100 {lab=vdd}
 N 3270 100 3270 0 {lab=vdd}
-N 3260 130 3260 190 {lab=wl_en_top}
-N 3260 160 3380 160 {lab=wl_en_top}
-N 3380 130 3380 160 {lab=wl_en_top}
-N 3380 70 3380 0 {lab=vdd}
-N 3380 100 3390 100 {lab=vdd}
-N 3390 100 3390 0 {lab=vdd}
-N 3260 220 3270 220 {lab=vdd}
-N 3270 220 3270 100 {lab=vdd}
-N 3260 250 3260 670 {lab=wl_en}
+N 3260 130 3260 670 {lab=wl_en}
 N 3260 730 3260 800 {lab=vss}
 N 3260 700 3270 700 {lab=vss}
 N 3270 700 3270 800 {lab=vss}
-N 3220 220 3220 700 {lab=wl_en_n}
-N 3180 100 3220 100 {lab=rbl_low_row}
-N 3300 100 3340 100 {lab=we_n}
-N 3260 400 3860 400 {lab=wl_en}
-N 3720 400 3720 550 {lab=wl_en}
-N 3720 610 3720 670 {lab=wl_en_cut}
-N 3720 730 3720 800 {lab=vss}
-N 3720 580 3730 580 {lab=vss}
-N 3720 700 3730 700 {lab=vss}
-N 3730 580 3730 800 {lab=vss}
-N 3640 580 3680 580 {lab=rbl_low_row}
-N 3940 100 3940 700 {lab=rbl}
-N 3900 400 3940 400 {lab=rbl}
-N 3980 70 3980 0 {lab=vdd}
-N 3980 100 3990 100 {lab=vdd}
-N 3990 100 3990 0 {lab=vdd}
-N 3980 130 3980 670 {lab=rbl_low_row}
-N 3980 730 3980 800 {lab=vss}
-N 3980 700 3990 700 {lab=vss}
-N 3990 700 3990 800 {lab=vss}
-N 3980 400 4060 400 {lab=rbl_low_row}
-N 3640 700 3680 700 {lab=we_n}
+N 3220 100 3220 700 {lab=wl_en_n}
+N 3260 400 3560 400 {lab=wl_en}
 N 3440 400 3440 450 {lab=wl_en}
 N 3440 510 3440 800 {lab=vss}
 N 220 1270 220 1200 {lab=vdd}
@@ -648,7 +627,7 @@ C {ipin.sym} 3020 1540 0 0 {name=p17 lab=ready12}
 C {ipin.sym} 2860 1660 0 0 {name=p18 lab=ready13}
 C {ipin.sym} 2700 1780 0 0 {name=p19 lab=ready14}
 C {ipin.sym} 2540 1900 0 0 {name=p20 lab=ready15}
-C {opin.sym} 3860 400 0 0 {name=p21 lab=wl_en}
+C {opin.sym} 3560 400 0 0 {name=p21 lab=wl_en}
 C {opin.sym} 2800 4000 0 0 {name=p22 lab=pch_n}
 C {opin.sym} 2260 2800 0 0 {name=p23 lab=sae}
 C {opin.sym} 3000 2800 0 0 {name=p24 lab=wen}
@@ -824,7 +803,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 100 0 0 {name=MEPW
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -840,7 +819,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 460 0 0 {name=MENX
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -862,25 +841,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 100 0 0 {name=MWLER
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 100 0 0 {name=MWLEW
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 220 0 0 {name=MWLEP
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 100 0 0 {name=MWLEP
 l=0.18u
-w=5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -894,46 +857,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 580 0 0 {name=MWLRN
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 700 0 0 {name=MWLWN
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3180 100 0 0 {name=l77 sig_type=std_logic lab=rbl_low_row}
-C {lab_pin.sym} 3300 100 0 0 {name=l78 sig_type=std_logic lab=we_n}
-C {lab_wire.sym} 3320 160 0 0 {name=l79 sig_type=std_logic lab=wl_en_top}
-C {lab_pin.sym} 3640 580 0 0 {name=l80 sig_type=std_logic lab=rbl_low_row}
-C {lab_pin.sym} 3900 400 0 0 {name=l83 sig_type=std_logic lab=rbl}
-C {lab_pin.sym} 4060 400 0 1 {name=l84 sig_type=std_logic lab=rbl_low_row}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3960 100 0 0 {name=MDWP
-l=0.18u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3960 700 0 0 {name=MDWN
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3640 700 0 0 {name=l81 sig_type=std_logic lab=we_n}
-C {lab_wire.sym} 3720 640 0 0 {name=l82 sig_type=std_logic lab=wl_en_cut}
 C {sg13g2_pr/cap_cpara.sym} 3440 480 0 0 {name=CWLE model=cparasitic C=7f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MR0P3
 l=0.18u
@@ -1637,12 +1560,31 @@ C {lab_wire.sym} 1980 160 0 0 {name=l11 sig_type=std_logic lab=running_p}
 C {lab_pin.sym} 2240 400 0 1 {name=l12 sig_type=std_logic lab=rbl_low}
 C {lab_pin.sym} 2440 400 0 0 {name=l13 sig_type=std_logic lab=active}
 C {lab_pin.sym} 2700 100 0 0 {name=l14 sig_type=std_logic lab=we_q}
+C {lab_pin.sym} 2820 220 0 0 {name=l77 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 2700 580 0 0 {name=l78 sig_type=std_logic lab=rbl}
+C {lab_wire.sym} 2780 520 0 0 {name=l79 sig_type=std_logic lab=wl_en_read}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 220 0 0 {name=MEPR
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 580 0 0 {name=MENR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
 C {lab_pin.sym} 2700 220 0 0 {name=l15 sig_type=std_logic lab=running}
 C {lab_pin.sym} 2700 460 0 0 {name=l16 sig_type=std_logic lab=running}
 C {lab_pin.sym} 2980 460 0 0 {name=l17 sig_type=std_logic lab=we_q}
 C {lab_wire.sym} 2780 160 0 0 {name=l18 sig_type=std_logic lab=wl_en_up}
 C {lab_wire.sym} 3000 340 0 0 {name=l19 sig_type=std_logic lab=wl_en_n}
-C {lab_wire.sym} 2780 600 0 0 {name=l20 sig_type=std_logic lab=wl_en_mid}
+C {lab_wire.sym} 2780 655 0 0 {name=l20 sig_type=std_logic lab=wl_en_mid}
 C {lab_pin.sym} 780 1440 0 1 {name=l21 sig_type=std_logic lab=ready_group0_n}
 C {lab_wire.sym} 700 1600 0 0 {name=l22 sig_type=std_logic lab=ready_group0_a}
 C {lab_wire.sym} 700 1720 0 0 {name=l23 sig_type=std_logic lab=ready_group0_b}

@@ -112,7 +112,84 @@ The cell has 0.64/0.13 um pull-downs, 0.15/0.13 um access devices and 0.15/0.4 u
      - 41.1
      - 2.86
 
+.. list-table:: Write margin and read SNM of the cell (``write`` and ``snm`` benches, schematic, commit 7e7ac02, first build in brackets)
+   :header-rows: 1
+
+   * - corner
+     - write margin (mV)
+     - read SNM, worst of 30 samples (mV)
+   * - tt
+     - 490.6 (501.1)
+     - 230.5 (207.7)
+   * - slow
+     - 350.4 (368.5)
+     - 244.7 (233.8)
+   * - fast
+     - 635.3 (649.8)
+     - 185.6 (148.2)
+   * - sf
+     - 359.8 (370.5)
+     - 237.4 (227.4)
+   * - fs
+     - 480.5 (484.1)
+     - 171.2 (156.2)
+
+The write margin stays above 250 mV at every corner with the pull-up unchanged, so the pull-up was not lengthened.
+
 The kit's NMOS carries more current per um as it narrows, so the minimum width keeps 0.80 of the first build's current at tt and 0.82 at slow. Half the current would need a length near 0.33 um, where the off-current is seven times that at 0.13 um. One access device of every cell leaks from its precharged bitline in standby, so such a cell would add about 0.4 uA to the macro's standby at fast. The narrow device still lowers the wordline's gate load and raises the read SNM, and the bitline falls to ground before ``sae`` with either device (failure notes "Minimum-width access device reads 0.8 of the current, not half" and "Bitline swing stays at the full supply after the early row close").
+
+Timing control energy
+---------------------
+
+The timing control and replica column share one supply, so its share of read energy was split by node with a copy of the energy deck in which every PMOS source of the timing control, the NMOS of the Schmitt trigger's feedback and each block of the replica column have their own 0 V source (schematic macro, tt, commit 7e7ac02, 0.550 pJ a read in all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node and the devices that drive it
+     - fJ a read
+     - switched capacitance (fF)
+   * - ``sae``
+     - 104.9
+     - 72.8
+   * - replica wordline (17th wordline driver)
+     - 76.3
+     - 53.0
+   * - ``wl_en``
+     - 66.5
+     - 46.2
+   * - the two latches (``done`` and ``running``, ``complete`` and ``pending``)
+     - 40.7
+     - 28.3
+   * - completion (four NAND4 and ``all_ready``)
+     - 38.3
+     - 26.6
+   * - replica bitline (its precharge cell)
+     - 35.2
+     - 24.4
+   * - replica wordline detector (Schmitt trigger)
+     - 32.9
+     - 22.9
+   * - ``pch_n``
+     - 32.0
+     - 22.2
+   * - ``pch``
+     - 27.8
+     - 19.3
+   * - ``wl_en_n``
+     - 27.2
+     - 18.9
+   * - ``act_n``, ``active``, ``active_n``
+     - 25.9
+     - 18.0
+   * - ``sae_n``
+     - 22.5
+     - 15.6
+   * - replica bitline detector, ``rwl_high`` and restart
+     - 20.1
+     - 14.0
+
+The replica bitline carries the replica sense amplifier's pair gate and the detector's long NMOS gate besides its 16 cells, so it switches 24 fF rather than the 14 fF of a data bitline, and it still falls to ground, since eight replica cells discharge it within the four gates that end the row. The gates inside the timing control switch about 160 fF a read. Crowbar current was found in the Schmitt trigger, whose feedback NMOS fights the input stack at every edge of the replica wordline (7.3 fJ) and whose output rises over about 1 ns, and in the slow rise of ``pch`` (0.4 ns); neither is more than a few fF.
 
 Output latch and completion
 ---------------------------
@@ -151,6 +228,8 @@ Departures from the plan
 ------------------------
 
 A 16-cell bitline is light (about 14 fF with the drawn column's 6.5 fF of wire) and the cell's read current is near 45 uA at tt, so a data bitline discharges by about 1 V in the 0.5 ns that the replica loop needs to end the wordline. The split at sae is about 1 V at every corner instead of the planned 130 to 300 mV, and the bitline swing at the end of a read is the full supply instead of the planned 0.4 V. The split row is met by a wide margin, but every read costs the full bitline charge, and the sense amplifier sees a full-swing input, so its delay is set by I_SS slewing its output nodes rather than by regeneration. The read energy row stays unmet (failure note "Read energy over 2 pJ").
+
+The third revision took the access device to 0.15/0.13 um, doubled the replica cells and ends the row from the replica bitline, so the wordline now falls about 0.1 ns after ``sae`` at tt. The bitline still reaches ground before ``sae`` (split 1.12 V at tt and 1.01 V at slow, read bench on the schematic macro, commit 7e7ac02), because the wordline-to-sae time is the replica's fall and four gates, 0.38 ns at tt, and the cell falls at about 4 V/ns. The precharge share is 0.189 pJ on the schematic macro, whose column carries no bitline wire, and will read higher with the drawn column. Access at slow and 70 C grew from 4.54 to 4.66 ns on the schematic, 41 ps of it in the deeper wl_en_n stack and 0.17 ns in the amplifier stage (failure note "Early row close lets the high bitline droop under the amplifier").
 
 The cycle budgets of the revised plan (1.0, 0.4, 0.8 and 0.3 ns at slow and 70 C) are missed in every stage. The read at slow and 70 C with the extracted column takes 1.47, 0.63, 1.94 and 0.46 ns, 4.41 ns in all, which meets the access row's 5 ns but not the plan's 4.0 ns for the extracted column (CI run of commit dd00b24). Stage 3 is bound by the sense amplifier's headroom (failure note "Sense amplifier speed against headroom"); stage 1 is the sequencer's flip-flop and XOR, the matched act path and the wordline driver, and was not shortened further.
 

@@ -38,9 +38,9 @@ Cycle
    * - act rises
      - precharge turns off at once: ``pch_n = (act or rwl_high) and not rst and not (complete and rwl_low)``
    * - address settles
-     - ``wl_en = go and (not done or we_q)``, where ``go = act and not rst`` through an inverter and a NOR matched to the predecoder; act reaches ``go`` one gate (the sequencer's XOR) after the address registers reach the predecoder, and ``wl_en`` is two gates later again, so the predecoded lines have settled when the row driver is enabled
-   * - replica bitline falls past the detector
-     - the detector output raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); ``done`` is latched from it until act falls and ends ``wl_en`` in reads
+     - ``wl_en = go and (running or we_q)``, where ``go = act and not rst`` through an inverter and a NOR matched to the predecoder, and ``running`` falls once ``done`` is set; act reaches ``go`` one gate (the sequencer's XOR) after the address registers reach the predecoder, and ``wl_en`` is two gates later again, so the predecoded lines have settled when the row driver is enabled
+   * - replica bitline falls past the detectors
+     - the detector output raises ``sae`` at once (``sae = rbl_low and not we_q and not complete``); in reads the gate before the wl_en driver takes rbl itself (``wl_en = go and (we_q or (running and rbl))``), so ``wl_en`` falls as ``sae`` rises and the row closes about 0.1 ns after ``sae``; ``done`` is latched from the detector until act falls, and ``running``, its complement, holds ``wl_en`` low once the replica bitline is precharged again
    * - all 16 output latches report ready
      - ``complete`` is latched until act falls and ends ``sae``
    * - replica wordline seen below the Schmitt detector's trip point
@@ -48,12 +48,148 @@ Cycle
    * - act falls
      - in writes ``wl_en`` and ``wen`` fall, and precharge restarts once the replica wordline is seen low; both latches clear
 
-``sae`` is taken from the detector and not from ``done``, two gates earlier. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
+``sae`` and the end of the row are both taken from the replica bitline and not from ``done``, two gates earlier. The gate before the wl_en driver acts as the row's own detector, so the end of the row adds no load to the ``sae`` detector, and the replica wordline falls with the row. The detector output stays high until precharge restarts, which happens only after completion, so ``sae`` still ends at completion. In writes ``wen = wl_en and we_q``, and the wordline and write drivers stay on until act falls, which leaves over 20 ns for the cell to flip. ``done`` never gates ``pch_n``: the sense amplifier still needs the split until it has resolved. Reset holds precharge on, every wordline and ``sae`` low, and sets every dout to 0.
 
 Replica column
 --------------
 
-The replica wordline is driven by a 17th wordline driver with both predecoded inputs at vdd and carries the gates of 16 cells like a data row. Four replica cells (a bit cell with its blb-side node tied to vdd, so it holds 0 through its own pull-down) discharge the replica bitline. The other 12 cells on the replica bitline and the 12 row loads on the replica wordline are replica cells too, because a plain cell that is never written stays at its metastable point in simulation. The row loads have bl at vss and blb at vdd, so they draw no read current. The replica bitline also carries a precharge cell, a sense-amplifier gate and a write-driver drain, like a data bitline.
+The replica wordline is driven by a 17th wordline driver with both predecoded inputs at vdd and carries the gates of 16 cells like a data row. Eight replica cells (a bit cell with its blb-side node tied to vdd, so it holds 0 through its own pull-down) discharge the replica bitline, twice as many as in the first build, so that the replica's own discharge stays a small part of the wordline-to-sae stage with the weaker cell. The other 8 cells on the replica bitline and the 8 row loads on the replica wordline are replica cells too, because a plain cell that is never written stays at its metastable point in simulation. The row loads have bl at vss and blb at vdd, so they draw no read current. The replica bitline also carries a precharge cell, a sense-amplifier gate and a write-driver drain, like a data bitline.
+
+Bit cell
+--------
+
+The cell has 0.64/0.13 um pull-downs, 0.15/0.13 um access devices and 0.15/0.4 um pull-ups. The access device is at the kit's minimum width and length. Its read current was taken from the ``read_current`` bench, which puts one access device in series with the pull-down with bitline, wordline and the high node at vdd, and prints the off-current of the same pair with its wordline at vss beside it (``signoff sim signoff/korvel.toml read_current``, commit 75466a2).
+
+.. list-table:: Read current of the access device and pull-down, and off-current of the access device
+   :header-rows: 1
+
+   * - W/L (um)
+     - read, tt (uA)
+     - read, slow (uA)
+     - off, fast (nA)
+   * - 0.15/0.13
+     - 67.4
+     - 38.4
+     - 0.29
+   * - 0.15/0.18
+     - 58.1
+     - 32.8
+     - 0.66
+   * - 0.15/0.25
+     - 49.8
+     - 28.8
+     - 1.45
+   * - 0.15/0.30
+     - 45.1
+     - 26.6
+     - 1.99
+   * - 0.15/0.40
+     - 38.0
+     - 23.1
+     - 2.80
+   * - 0.20/0.13
+     - 69.3
+     - 38.4
+     - 0.24
+   * - 0.20/0.25
+     - 58.6
+     - 34.5
+     - 1.37
+   * - 0.20/0.40
+     - 46.8
+     - 29.0
+     - 2.61
+   * - 0.30/0.13 (first build)
+     - 84.4
+     - 46.8
+     - 0.30
+   * - 0.30/0.25
+     - 78.1
+     - 46.9
+     - 1.60
+   * - 0.30/0.40
+     - 65.0
+     - 41.1
+     - 2.86
+
+.. list-table:: Write margin and read SNM of the cell (``write`` and ``snm`` benches, schematic, commit 7e7ac02, first build in brackets)
+   :header-rows: 1
+
+   * - corner
+     - write margin (mV)
+     - read SNM, worst of 30 samples (mV)
+   * - tt
+     - 490.6 (501.1)
+     - 230.5 (207.7)
+   * - slow
+     - 350.4 (368.5)
+     - 244.7 (233.8)
+   * - fast
+     - 635.3 (649.8)
+     - 185.6 (148.2)
+   * - sf
+     - 359.8 (370.5)
+     - 237.4 (227.4)
+   * - fs
+     - 480.5 (484.1)
+     - 171.2 (156.2)
+
+The write margin stays above 250 mV at every corner with the pull-up unchanged, so the pull-up was not lengthened.
+
+The kit's NMOS carries more current per um as it narrows, so the minimum width keeps 0.80 of the first build's current at tt and 0.82 at slow. Half the current would need a length near 0.33 um, where the off-current is seven times that at 0.13 um. One access device of every cell leaks from its precharged bitline in standby, so such a cell would add about 0.4 uA to the macro's standby at fast. The narrow device still lowers the wordline's gate load and raises the read SNM, and the bitline falls to ground before ``sae`` with either device (failure notes "Minimum-width access device reads 0.8 of the current, not half" and "Bitline swing stays at the full supply after the early row close").
+
+Timing control energy
+---------------------
+
+The timing control and replica column share one supply, so its share of read energy was split by node with a copy of the energy deck in which every PMOS source of the timing control, the NMOS of the Schmitt trigger's feedback and each block of the replica column have their own 0 V source (schematic macro, tt, commit 7e7ac02, 0.550 pJ a read in all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node and the devices that drive it
+     - fJ a read
+     - switched capacitance (fF)
+   * - ``sae``
+     - 104.9
+     - 72.8
+   * - replica wordline (17th wordline driver)
+     - 76.3
+     - 53.0
+   * - ``wl_en``
+     - 66.5
+     - 46.2
+   * - the two latches (``done`` and ``running``, ``complete`` and ``pending``)
+     - 40.7
+     - 28.3
+   * - completion (four NAND4 and ``all_ready``)
+     - 38.3
+     - 26.6
+   * - replica bitline (its precharge cell)
+     - 35.2
+     - 24.4
+   * - replica wordline detector (Schmitt trigger)
+     - 32.9
+     - 22.9
+   * - ``pch_n``
+     - 32.0
+     - 22.2
+   * - ``pch``
+     - 27.8
+     - 19.3
+   * - ``wl_en_n``
+     - 27.2
+     - 18.9
+   * - ``act_n``, ``active``, ``active_n``
+     - 25.9
+     - 18.0
+   * - ``sae_n``
+     - 22.5
+     - 15.6
+   * - replica bitline detector, ``rwl_high`` and restart
+     - 20.1
+     - 14.0
+
+The replica bitline carries the replica sense amplifier's pair gate and the detector's long NMOS gate besides its 16 cells, so it switches 24 fF rather than the 14 fF of a data bitline, and it still falls to ground, since eight replica cells discharge it within the four gates that end the row. The gates inside the timing control switch about 160 fF a read. Crowbar current was found in the Schmitt trigger, whose feedback NMOS fights the input stack at every edge of the replica wordline (7.3 fJ) and whose output rises over about 1 ns, and in the slow rise of ``pch`` (0.4 ns); neither is more than a few fF.
 
 Output latch and completion
 ---------------------------
@@ -92,6 +228,8 @@ Departures from the plan
 ------------------------
 
 A 16-cell bitline is light (about 14 fF with the drawn column's 6.5 fF of wire) and the cell's read current is near 45 uA at tt, so a data bitline discharges by about 1 V in the 0.5 ns that the replica loop needs to end the wordline. The split at sae is about 1 V at every corner instead of the planned 130 to 300 mV, and the bitline swing at the end of a read is the full supply instead of the planned 0.4 V. The split row is met by a wide margin, but every read costs the full bitline charge, and the sense amplifier sees a full-swing input, so its delay is set by I_SS slewing its output nodes rather than by regeneration. The read energy row stays unmet (failure note "Read energy over 2 pJ").
+
+The third revision took the access device to 0.15/0.13 um, doubled the replica cells and ends the row from the replica bitline, so the wordline now falls about 0.1 ns after ``sae`` at tt. The bitline still reaches ground before ``sae`` (split 1.12 V at tt and 1.01 V at slow, read bench on the schematic macro, commit 7e7ac02), because the wordline-to-sae time is the replica's fall and four gates, 0.38 ns at tt, and the cell falls at about 4 V/ns. The precharge share is 0.189 pJ on the schematic macro, whose column carries no bitline wire, and will read higher with the drawn column. Access at slow and 70 C grew from 4.54 to 4.66 ns on the schematic, 41 ps of it in the deeper wl_en_n stack and 0.17 ns in the amplifier stage (failure note "Early row close lets the high bitline droop under the amplifier").
 
 The cycle budgets of the revised plan (1.0, 0.4, 0.8 and 0.3 ns at slow and 70 C) are missed in every stage. The read at slow and 70 C with the extracted column takes 1.47, 0.63, 1.94 and 0.46 ns, 4.41 ns in all, which meets the access row's 5 ns but not the plan's 4.0 ns for the extracted column (CI run of commit dd00b24). Stage 3 is bound by the sense amplifier's headroom (failure note "Sense amplifier speed against headroom"); stage 1 is the sequencer's flip-flop and XOR, the matched act path and the wordline driver, and was not shortened further.
 

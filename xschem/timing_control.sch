@@ -16,10 +16,15 @@ T {active_n drives
 the latch clears} 1260 -140 0 0 0.2 0.2 {}
 T {done latch, cleared while act is low; the series pair
 sets done, MDNA clears it; running rises only at the
-next cycle, and MXNA makes it fall first to end wl_en} 1480 -140 0 0 0.2 0.2 {}
-T {wl_en = active and (not done or we_q); act passes an inverter
-and a nor matched to the predecoder, then two more gates, so
-wl_en rises after the address; MEPG ends wl_en when act falls} 2440 -140 0 0 0.2 0.2 {}
+next cycle, and holds wl_en off once rbl is precharged} 1480 -140 0 0 0.2 0.2 {}
+T {wl_en = active and (we_q or (running and rbl)); act passes an
+inverter and a nor matched to the predecoder, then two more gates,
+so wl_en rises after the address; MEPG ends wl_en when act falls} 2440 -200 0 0 0.2 0.2 {}
+T {MEPR and MENR take rbl itself, so in
+reads wl_en falls two gates after the
+replica bitline, as sae rises, and the
+row closes about 0.1 ns after sae; MENX
+and MEPW widened for the deeper stacks} 2440 830 0 0 0.2 0.2 {}
 T {17 nand3 inputs and
 the wire, pmos long
 for leakage} 3180 -140 0 0 0.2 0.2 {}
@@ -173,9 +178,19 @@ N 2520 130 2520 280 {lab=wl_en_n}
 N 2520 280 2780 280 {lab=wl_en_n}
 N 2780 400 3060 400 {lab=wl_en_n}
 N 3060 400 3060 430 {lab=wl_en_n}
-N 2780 490 2780 670 {lab=wl_en_mid}
-N 3060 490 3060 540 {lab=wl_en_mid}
-N 3060 540 2780 540 {lab=wl_en_mid}
+N 2780 490 2780 550 {lab=wl_en_read}
+N 2780 610 2780 670 {lab=wl_en_mid}
+N 2780 580 2790 580 {lab=vss}
+N 2700 580 2740 580 {lab=rbl}
+N 2780 160 2900 160 {lab=wl_en_up}
+N 2900 160 2900 190 {lab=wl_en_up}
+N 2900 250 2900 280 {lab=wl_en_n}
+N 2780 280 2900 280 {lab=wl_en_n}
+N 2900 220 2910 220 {lab=vdd}
+N 2910 220 2910 0 {lab=vdd}
+N 2820 220 2860 220 {lab=rbl}
+N 3060 490 3060 640 {lab=wl_en_mid}
+N 3060 640 2780 640 {lab=wl_en_mid}
 N 2780 730 2780 800 {lab=vss}
 N 2780 460 2790 460 {lab=vss}
 N 2780 700 2790 700 {lab=vss}
@@ -788,7 +803,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 100 0 0 {name=MEPW
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -804,7 +819,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 460 0 0 {name=MENX
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1545,12 +1560,31 @@ C {lab_wire.sym} 1980 160 0 0 {name=l11 sig_type=std_logic lab=running_p}
 C {lab_pin.sym} 2240 400 0 1 {name=l12 sig_type=std_logic lab=rbl_low}
 C {lab_pin.sym} 2440 400 0 0 {name=l13 sig_type=std_logic lab=active}
 C {lab_pin.sym} 2700 100 0 0 {name=l14 sig_type=std_logic lab=we_q}
+C {lab_pin.sym} 2820 220 0 0 {name=l77 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 2700 580 0 0 {name=l78 sig_type=std_logic lab=rbl}
+C {lab_wire.sym} 2780 520 0 0 {name=l79 sig_type=std_logic lab=wl_en_read}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 220 0 0 {name=MEPR
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 580 0 0 {name=MENR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
 C {lab_pin.sym} 2700 220 0 0 {name=l15 sig_type=std_logic lab=running}
 C {lab_pin.sym} 2700 460 0 0 {name=l16 sig_type=std_logic lab=running}
 C {lab_pin.sym} 2980 460 0 0 {name=l17 sig_type=std_logic lab=we_q}
 C {lab_wire.sym} 2780 160 0 0 {name=l18 sig_type=std_logic lab=wl_en_up}
 C {lab_wire.sym} 3000 340 0 0 {name=l19 sig_type=std_logic lab=wl_en_n}
-C {lab_wire.sym} 2780 600 0 0 {name=l20 sig_type=std_logic lab=wl_en_mid}
+C {lab_wire.sym} 2780 655 0 0 {name=l20 sig_type=std_logic lab=wl_en_mid}
 C {lab_pin.sym} 780 1440 0 1 {name=l21 sig_type=std_logic lab=ready_group0_n}
 C {lab_wire.sym} 700 1600 0 0 {name=l22 sig_type=std_logic lab=ready_group0_a}
 C {lab_wire.sym} 700 1720 0 0 {name=l23 sig_type=std_logic lab=ready_group0_b}

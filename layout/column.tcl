@@ -1,6 +1,6 @@
 # device sizes in um, as in the leaf schematics
 set pd_w 0.64;   set pd_l 0.13
-set ax_w 0.30;   set ax_l 0.13
+set ax_w 0.15;   set ax_l 0.13
 set pu_w 0.15;   set pu_l 0.40
 set pch_w 0.20;  set pch_l 0.13
 set eq_w 0.15;   set eq_l 0.13

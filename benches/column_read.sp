@@ -41,8 +41,8 @@ xrowload13 0 vdd wl15 vdd 0 replica_cell
 xrowload14 0 vdd wl15 vdd 0 replica_cell
 
 * the data column, rows 0 to 14 closed
-xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pch_n wen din sae sa_q sa_qb vdd_column vdd_column vdd_column 0 column
-xlatch sa_q sa_qb sae rst dout ready vdd_latch 0 output_latch
+xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pch_n wen din sae tail_en sa_q sa_qb vdd_column vdd_column vdd_column 0 column
+xlatch sa_q sa_qb sae rst dout ready tail_en vdd_latch 0 output_latch
 xflop flop_q flop_qn 0 dout vbench vbench 0 sg13g2_dfrbp_1
 xcdout dout 0 cparasitic c=10f
 

@@ -18,8 +18,8 @@ xsaebuf sae sae_source vdd 0 sg13g2_buf_2
 vrst rst_source 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
 xrstbuf rst rst_source vdd 0 sg13g2_buf_2
 
-xdut bl blb sae sa_q sa_qb vdd 0 sense_amp
-xlatch sa_q sa_qb sae rst dout ready vdd 0 output_latch
+xdut bl blb sae tail_en sa_q sa_qb vdd 0 sense_amp
+xlatch sa_q sa_qb sae rst dout ready tail_en vdd 0 output_latch
 xflop flop_q flop_qn 0 dout vdd vdd 0 sg13g2_dfrbp_1
 xcdout dout 0 cparasitic c=10f
 

@@ -54,23 +54,23 @@ xreplica wl_en pch_n rbl rwl vdd_timing 0 replica_column
 xtiming act we_q rst rbl rwl vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing
 + vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing vdd_timing wl_en pch_n sae wen vdd_timing 0 timing_control
 
-* the drawn columns load every wordline
-xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q0 sa_qb0 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q1 sa_qb1 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q2 sa_qb2 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q3 sa_qb3 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q4 sa_qb4 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q5 sa_qb5 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q6 sa_qb6 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q7 sa_qb7 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q8 sa_qb8 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q9 sa_qb9 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q10 sa_qb10 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q11 sa_qb11 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q12 sa_qb12 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q13 sa_qb13 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q14 sa_qb14 vdd_columns vdd_columns vdd_columns 0 column
-xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae sa_q15 sa_qb15 vdd_columns vdd_columns vdd_columns 0 column
+* the drawn columns load every wordline; with no latch to cut them, their tails stay enabled
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q0 sa_qb0 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q1 sa_qb1 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q2 sa_qb2 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q3 sa_qb3 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q4 sa_qb4 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q5 sa_qb5 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q6 sa_qb6 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q7 sa_qb7 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q8 sa_qb8 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q9 sa_qb9 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q10 sa_qb10 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q11 sa_qb11 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q12 sa_qb12 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q13 sa_qb13 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q14 sa_qb14 vdd_columns vdd_columns vdd_columns 0 column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen 0 sae vdd_columns sa_q15 sa_qb15 vdd_columns vdd_columns vdd_columns 0 column
 
 .control
 save v(vdd_columns) v(clk) v(wl15) i(vsequencer) i(vpredecoder) i(vdriver)

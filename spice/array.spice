@@ -29,38 +29,38 @@ xreplica wl_en pch_n rbl rwl vdd_timing vss replica_column
 xtiming act we_q rst rbl rwl ready0 ready1 ready2 ready3 ready4 ready5 ready6 ready7 ready8 ready9 ready10 ready11 ready12 ready13 ready14 ready15 wl_en pch_n sae wen vdd_timing vss timing_control
 
 * columns
-xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q0 sae sa_q0 sa_qb0 vdd_cell vdd_pch vdd_sa vss column
-xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q1 sae sa_q1 sa_qb1 vdd_cell vdd_pch vdd_sa vss column
-xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q2 sae sa_q2 sa_qb2 vdd_cell vdd_pch vdd_sa vss column
-xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q3 sae sa_q3 sa_qb3 vdd_cell vdd_pch vdd_sa vss column
-xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q4 sae sa_q4 sa_qb4 vdd_cell vdd_pch vdd_sa vss column
-xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q5 sae sa_q5 sa_qb5 vdd_cell vdd_pch vdd_sa vss column
-xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q6 sae sa_q6 sa_qb6 vdd_cell vdd_pch vdd_sa vss column
-xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q7 sae sa_q7 sa_qb7 vdd_cell vdd_pch vdd_sa vss column
-xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q8 sae sa_q8 sa_qb8 vdd_cell vdd_pch vdd_sa vss column
-xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q9 sae sa_q9 sa_qb9 vdd_cell vdd_pch vdd_sa vss column
-xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q10 sae sa_q10 sa_qb10 vdd_cell vdd_pch vdd_sa vss column
-xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q11 sae sa_q11 sa_qb11 vdd_cell vdd_pch vdd_sa vss column
-xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q12 sae sa_q12 sa_qb12 vdd_cell vdd_pch vdd_sa vss column
-xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q13 sae sa_q13 sa_qb13 vdd_cell vdd_pch vdd_sa vss column
-xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q14 sae sa_q14 sa_qb14 vdd_cell vdd_pch vdd_sa vss column
-xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q15 sae sa_q15 sa_qb15 vdd_cell vdd_pch vdd_sa vss column
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q0 sae tail_en0 sa_q0 sa_qb0 vdd_cell vdd_pch vdd_sa vss column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q1 sae tail_en1 sa_q1 sa_qb1 vdd_cell vdd_pch vdd_sa vss column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q2 sae tail_en2 sa_q2 sa_qb2 vdd_cell vdd_pch vdd_sa vss column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q3 sae tail_en3 sa_q3 sa_qb3 vdd_cell vdd_pch vdd_sa vss column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q4 sae tail_en4 sa_q4 sa_qb4 vdd_cell vdd_pch vdd_sa vss column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q5 sae tail_en5 sa_q5 sa_qb5 vdd_cell vdd_pch vdd_sa vss column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q6 sae tail_en6 sa_q6 sa_qb6 vdd_cell vdd_pch vdd_sa vss column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q7 sae tail_en7 sa_q7 sa_qb7 vdd_cell vdd_pch vdd_sa vss column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q8 sae tail_en8 sa_q8 sa_qb8 vdd_cell vdd_pch vdd_sa vss column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q9 sae tail_en9 sa_q9 sa_qb9 vdd_cell vdd_pch vdd_sa vss column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q10 sae tail_en10 sa_q10 sa_qb10 vdd_cell vdd_pch vdd_sa vss column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q11 sae tail_en11 sa_q11 sa_qb11 vdd_cell vdd_pch vdd_sa vss column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q12 sae tail_en12 sa_q12 sa_qb12 vdd_cell vdd_pch vdd_sa vss column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q13 sae tail_en13 sa_q13 sa_qb13 vdd_cell vdd_pch vdd_sa vss column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q14 sae tail_en14 sa_q14 sa_qb14 vdd_cell vdd_pch vdd_sa vss column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din_q15 sae tail_en15 sa_q15 sa_qb15 vdd_cell vdd_pch vdd_sa vss column
 
 * outputs
-xlatch0 sa_q0 sa_qb0 sae rst dout0 ready0 vdd_latch vss output_latch
-xlatch1 sa_q1 sa_qb1 sae rst dout1 ready1 vdd_latch vss output_latch
-xlatch2 sa_q2 sa_qb2 sae rst dout2 ready2 vdd_latch vss output_latch
-xlatch3 sa_q3 sa_qb3 sae rst dout3 ready3 vdd_latch vss output_latch
-xlatch4 sa_q4 sa_qb4 sae rst dout4 ready4 vdd_latch vss output_latch
-xlatch5 sa_q5 sa_qb5 sae rst dout5 ready5 vdd_latch vss output_latch
-xlatch6 sa_q6 sa_qb6 sae rst dout6 ready6 vdd_latch vss output_latch
-xlatch7 sa_q7 sa_qb7 sae rst dout7 ready7 vdd_latch vss output_latch
-xlatch8 sa_q8 sa_qb8 sae rst dout8 ready8 vdd_latch vss output_latch
-xlatch9 sa_q9 sa_qb9 sae rst dout9 ready9 vdd_latch vss output_latch
-xlatch10 sa_q10 sa_qb10 sae rst dout10 ready10 vdd_latch vss output_latch
-xlatch11 sa_q11 sa_qb11 sae rst dout11 ready11 vdd_latch vss output_latch
-xlatch12 sa_q12 sa_qb12 sae rst dout12 ready12 vdd_latch vss output_latch
-xlatch13 sa_q13 sa_qb13 sae rst dout13 ready13 vdd_latch vss output_latch
-xlatch14 sa_q14 sa_qb14 sae rst dout14 ready14 vdd_latch vss output_latch
-xlatch15 sa_q15 sa_qb15 sae rst dout15 ready15 vdd_latch vss output_latch
+xlatch0 sa_q0 sa_qb0 sae rst dout0 ready0 tail_en0 vdd_latch vss output_latch
+xlatch1 sa_q1 sa_qb1 sae rst dout1 ready1 tail_en1 vdd_latch vss output_latch
+xlatch2 sa_q2 sa_qb2 sae rst dout2 ready2 tail_en2 vdd_latch vss output_latch
+xlatch3 sa_q3 sa_qb3 sae rst dout3 ready3 tail_en3 vdd_latch vss output_latch
+xlatch4 sa_q4 sa_qb4 sae rst dout4 ready4 tail_en4 vdd_latch vss output_latch
+xlatch5 sa_q5 sa_qb5 sae rst dout5 ready5 tail_en5 vdd_latch vss output_latch
+xlatch6 sa_q6 sa_qb6 sae rst dout6 ready6 tail_en6 vdd_latch vss output_latch
+xlatch7 sa_q7 sa_qb7 sae rst dout7 ready7 tail_en7 vdd_latch vss output_latch
+xlatch8 sa_q8 sa_qb8 sae rst dout8 ready8 tail_en8 vdd_latch vss output_latch
+xlatch9 sa_q9 sa_qb9 sae rst dout9 ready9 tail_en9 vdd_latch vss output_latch
+xlatch10 sa_q10 sa_qb10 sae rst dout10 ready10 tail_en10 vdd_latch vss output_latch
+xlatch11 sa_q11 sa_qb11 sae rst dout11 ready11 tail_en11 vdd_latch vss output_latch
+xlatch12 sa_q12 sa_qb12 sae rst dout12 ready12 tail_en12 vdd_latch vss output_latch
+xlatch13 sa_q13 sa_qb13 sae rst dout13 ready13 tail_en13 vdd_latch vss output_latch
+xlatch14 sa_q14 sa_qb14 sae rst dout14 ready14 tail_en14 vdd_latch vss output_latch
+xlatch15 sa_q15 sa_qb15 sae rst dout15 ready15 tail_en15 vdd_latch vss output_latch
 .ends array

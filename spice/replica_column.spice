@@ -39,7 +39,7 @@ xcolumnload11 rbl rblb vss vdd vss replica_cell
 
 * column periphery, sense and write disabled
 xprecharge rbl rblb pch_n vdd precharge
-xsense rbl rblb vss sense_q sense_qb vdd vss sense_amp
+xsense rbl rblb vss vss sense_q sense_qb vdd vss sense_amp
 xwrite rbl rblb vss vss vdd vss write_driver
 xcpch pch_n vss cparasitic c=0.5f
 .ends

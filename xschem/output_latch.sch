@@ -4,13 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {sae inverter,
-drives three gates} -1720 -220 0 0 0.2 0.2 {}
+T {sae inverter at the kit's minimum,
+one in every latch: a shared sae_n
+would be a line of about 55 fF from
+the timing control, more than the 16
+small inverters and their sae_n switch} -1800 -260 0 0 0.2 0.2 {}
 T {M35 is off while sae is low so that
 the inputs leak through a stack} -850 -410 0 0 0.2 0.2 {}
 T {M3, M4 are pmos because the low amplifier output
-stops near 0.5 V; 1.5 um trips early and
-loads the amplifier output lightly} -850 -340 0 0 0.2 0.2 {}
+stops near 0.5 V; 0.75 um, since a wider input
+trips hardly sooner and loads the amplifier output more} -850 -340 0 0 0.2 0.2 {}
 T {M5, M6 hold both
 nodes low through the
 common dip of the
@@ -21,10 +24,16 @@ pmos twice the nmos} -400 -420 0 0 0.2 0.2 {}
 T {clear side nor3 with rst, series
 pmos three times the nmos} -20 -420 0 0 0.2 0.2 {}
 T {dout inverter driven from state_n,
-one gate after the latch} 440 370 0 0 0.2 0.2 {}
+one gate after the latch; half the first
+build's, since its gate slowed state_n
+as much as its width sped dout} 440 370 0 0 0.2 0.2 {}
 T {ready is taken from the latch state so that it does not wait
-for the dout buffer, series pmos twice the nmos} 880 370 0 0 0.2 0.2 {}
-T {ready inverter} 1400 370 0 0 0.2 0.2 {}
+for the dout buffer, series pmos twice the nmos; its output
+tail_en cuts the amplifier's tail once the latch holds the decision} 880 370 0 0 0.2 0.2 {}
+T {CTE, about 5 um of metal2
+to the amplifier's tail switch} 1360 250 0 0 0.2 0.2 {}
+T {ready inverter, into one nand4
+input of the completion} 1400 370 0 0 0.2 0.2 {}
 N -1580 220 -1570 220 {lab=vss}
 N -1570 220 -1570 340 {lab=vss}
 N -1580 250 -1580 340 {lab=vss}
@@ -157,15 +166,19 @@ N 1210 100 1210 220 {lab=vss}
 N 980 -270 980 -190 {lab=ready_top}
 N 1220 -270 1220 -190 {lab=ready_top}
 N 980 -240 1220 -240 {lab=ready_top}
-N 980 -130 980 -100 {lab=ready_n}
-N 980 -100 1220 -100 {lab=ready_n}
-N 1220 -100 1220 -130 {lab=ready_n}
-N 980 -100 980 70 {lab=ready_n}
-N 1220 -100 1220 70 {lab=ready_n}
+N 980 -130 980 -100 {lab=tail_en}
+N 980 -100 1220 -100 {lab=tail_en}
+N 1220 -100 1220 -130 {lab=tail_en}
+N 980 -100 980 70 {lab=tail_en}
+N 1220 -100 1220 70 {lab=tail_en}
 N 980 130 980 190 {lab=ready_set}
 N 1220 130 1220 190 {lab=ready_clear}
-N 1220 40 1420 40 {lab=ready_n}
-N 1420 -60 1420 220 {lab=ready_n}
+N 1220 40 1340 40 {lab=tail_en}
+N 1340 40 1420 40 {lab=tail_en}
+N 1340 40 1340 150 {lab=tail_en}
+N 1340 150 1340 250 {lab=tail_en}
+N 1340 310 1340 340 {lab=vss}
+N 1420 -60 1420 220 {lab=tail_en}
 N 1460 -30 1460 190 {lab=ready}
 N 1460 40 1520 40 {lab=ready}
 N 940 -300 900 -300 {lab=set}
@@ -184,11 +197,12 @@ C {ipin.sym} -1680 80 0 0 {name=p2 lab=sae}
 C {ipin.sym} 40 -180 0 0 {name=p3 lab=rst}
 C {opin.sym} 720 40 0 0 {name=p4 lab=dout}
 C {opin.sym} 1520 40 0 0 {name=p5 lab=ready}
-C {iopin.sym} -1700 -440 0 1 {name=p6 lab=vdd}
-C {iopin.sym} -1700 340 0 1 {name=p7 lab=vss}
+C {opin.sym} 1340 150 0 0 {name=p6 lab=tail_en}
+C {iopin.sym} -1700 -440 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -1700 340 0 1 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1600 220 0 0 {name=M1
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -196,7 +210,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -1600 -60 0 0 {name=M2
 l=0.13u
-w=0.6u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -204,7 +218,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=M35
 l=0.13u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -212,7 +226,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -180 0 0 {name=M3
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -220,7 +234,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -180 0 0 {name=M4
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -228,7 +242,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 220 0 1 {name=M5
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -236,7 +250,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 220 0 0 {name=M6
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -244,7 +258,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -1340 220 0 0 {name=M7
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -252,7 +266,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -680 220 0 1 {name=M8
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -260,7 +274,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M9
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -268,7 +282,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 220 0 0 {name=M10
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -276,7 +290,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=M11
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -284,7 +298,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -180 0 0 {name=M12
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -292,7 +306,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M13
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -300,7 +314,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 220 0 0 {name=M14
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -308,7 +322,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 220 0 0 {name=M15
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -316,7 +330,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=M16
 l=0.13u
-w=0.9u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -324,7 +338,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -180 0 0 {name=M17
 l=0.13u
-w=0.9u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -332,7 +346,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=M18
 l=0.13u
-w=0.9u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -340,7 +354,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=M21
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -348,7 +362,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -60 0 0 {name=M22
 l=0.13u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -356,7 +370,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M25
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -364,7 +378,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=M26
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -372,7 +386,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 1 {name=M27
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -380,7 +394,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 220 0 1 {name=M28
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -388,7 +402,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=M29
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -396,7 +410,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 1 {name=M30
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -404,7 +418,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -160 0 0 {name=M31
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -412,7 +426,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 1 {name=M32
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -420,7 +434,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 220 0 0 {name=M33
 l=0.13u
-w=0.3u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -428,7 +442,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -60 0 0 {name=M34
 l=0.13u
-w=0.6u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -454,7 +468,7 @@ C {lab_wire.sym} 540 40 0 0 {name=l16 sig_type=std_logic lab=state_n}
 C {lab_wire.sym} 1100 -240 0 0 {name=l18 sig_type=std_logic lab=ready_top}
 C {lab_wire.sym} 980 160 0 0 {name=l19 sig_type=std_logic lab=ready_set}
 C {lab_wire.sym} 1220 160 0 0 {name=l20 sig_type=std_logic lab=ready_clear}
-C {lab_wire.sym} 1340 40 0 0 {name=l21 sig_type=std_logic lab=ready_n}
+C {lab_wire.sym} 1380 40 0 0 {name=l21 sig_type=std_logic lab=tail_en}
 C {lab_pin.sym} 900 -300 0 0 {name=l22 sig_type=std_logic lab=set}
 C {lab_pin.sym} 900 -160 0 0 {name=l23 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 900 100 0 0 {name=l24 sig_type=std_logic lab=set}
@@ -463,3 +477,4 @@ C {lab_pin.sym} 1300 -300 0 1 {name=l26 sig_type=std_logic lab=state}
 C {lab_pin.sym} 1300 -160 0 1 {name=l27 sig_type=std_logic lab=state_n}
 C {lab_pin.sym} 1300 100 0 1 {name=l28 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 1300 220 0 1 {name=l29 sig_type=std_logic lab=state_n}
+C {sg13g2_pr/cap_cpara.sym} 1340 280 0 0 {name=CTE model=cparasitic C=1f spiceprefix=X}

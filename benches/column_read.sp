@@ -51,11 +51,20 @@ xreplica wl_en pch_n rbl rwl vdd_timing 0 replica_column
 xtiming act we_q rst rbl rwl ready vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl_en pch_n sae wen vdd_timing 0 timing_control
 
-* the other 15 columns on sae, pch_n, wen and wl_en: gate area at about 9 fF/um2 plus each column's extracted wire
-xsaeload sae 0 cparasitic c=64f
-xpchload pch_n 0 cparasitic c=25f
-xwenload wen 0 cparasitic c=28f
-xwlenload wl_en 0 cparasitic c=24f
+* the other 15 columns and wordline drivers on the shared lines, from the gate_cap bench at tt
+* (1.68 fF/um nmos, 1.44 fF/um pmos at l = 0.13 um; 9.5 fF/um2 channel and 0.44 fF/um overlap
+* for the long tail) and each column's extracted wire: sae 1.64 tail + 0.86 resets + 0.47 latch
+* inverter + 1.45 wire, pch_n 0.79 + 1.02, wen 1.34 + 0.99, wl_en 2.20 a driver, fF
+xsaeload sae 0 cparasitic c=66.3f
+xpchload pch_n 0 cparasitic c=27.2f
+xwenload wen 0 cparasitic c=35f
+xwlenload wl_en 0 cparasitic c=33f
+
+* this column's own lines: ready from the farthest column to the completion gate, the outputs
+* down to the latch, as estimated in the array
+xwready ready 0 cparasitic c=12.7f
+xwsaq sa_q 0 cparasitic c=0.75f
+xwsaqb sa_qb 0 cparasitic c=0.75f
 
 .ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0
 

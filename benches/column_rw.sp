@@ -3,11 +3,12 @@ column read and write: checkerboard and its inverse through the drawn column's o
 .csparam supply={vdd}
 .csparam open={t_open}
 
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din sae sa_q sa_qb vdd vdd vdd 0 column
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din sae vdd sa_q sa_qb vdd vdd vdd 0 column
 vvdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* restoring stage of the output latch on both amplifier outputs, and their wire
+* restoring stage of the output latch on both amplifier outputs, and their wire; with no latch
+* here to cut it, the tail stays enabled until sae falls
 xsaen sae_n sae vbench 0 sg13g2_inv_1
 xrtop restore_top sae_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrset set sa_qb restore_top vdd sg13_lv_pmos w=3u l=0.13u

@@ -1,6 +1,6 @@
 * one bit of every word: 16 cells on a bitline pair with its periphery
 * three supplies, joined in the array, split by the energy and standby benches
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din sae sa_q sa_qb vdd_cell vdd_pch vdd_sa vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen din sae tail_en sa_q sa_qb vdd_cell vdd_pch vdd_sa vss
 xprecharge bl blb pch_n vdd_pch precharge
 xcell0 bl blb wl0 vdd_cell vss bitcell
 xcell1 bl blb wl1 vdd_cell vss bitcell
@@ -19,5 +19,5 @@ xcell13 bl blb wl13 vdd_cell vss bitcell
 xcell14 bl blb wl14 vdd_cell vss bitcell
 xcell15 bl blb wl15 vdd_cell vss bitcell
 xwrite bl blb din wen vdd_sa vss write_driver
-xsense bl blb sae sa_q sa_qb vdd_sa vss sense_amp
+xsense bl blb sae tail_en sa_q sa_qb vdd_sa vss sense_amp
 .ends column

@@ -8,7 +8,8 @@ set drv_w 0.40;  set drv_l 0.13
 set invn_w 0.30; set invp_w 0.45; set inv_l 0.13
 set in_w 4.6;    set in_l 0.13
 set tail_w 0.15; set tail_l 1.0
-set load_w 10.0; set load_l 0.15
+set switch_w 0.15; set switch_l 0.13
+set load_w 6.0;  set load_l 0.15
 set rst_w 0.3;   set rst_l 0.13
 
 drc off
@@ -65,6 +66,11 @@ proc via3 {x y} {
     pad m3 $x $y 0.145 0.1 0
     pad m4 $x $y 0.145 0.1 0
     cut via3 $x $y
+}
+proc via4 {x y} {
+    pad m4 $x $y 0.145 0.1 0
+    pad m5 $x $y 0.145 0.1 0
+    cut via4 $x $y
 }
 # a gate contact taken up to a labelled metal3 line across the column
 proc gate_line {x y name} {
@@ -244,7 +250,9 @@ r m2 [expr {$cvdd_x - 0.1}] -1.0 [expr {$cvdd_x + 0.1}] [expr {$array_h + 1.0}]
 
 # devices in a row along x with vertical gates. A segment is c (contact, optionally c LO HI for
 # its metal from yc + LO to yc + HI), g L W (gate) or n (bare diffusion between series gates),
-# and the centers are returned.
+# and the centers are returned. Series gates of unequal width stand 0.3 um apart in place of
+# 0.25 um, and the wider one's diffusion stops 0.07 um short of the narrower gate.
+proc series_gap {w0 w1} { return [expr {abs($w0 - $w1) < 1e-6 ? 0.25 : 0.30}] }
 proc strip {dtype x0 yc segs} {
     set n [llength $segs]
     set out {}
@@ -272,17 +280,25 @@ proc strip {dtype x0 yc segs} {
             }
             g {
                 set l [lindex $s 1]; set w [lindex $s 2]
-                set left [expr {[lindex $segs [expr {$i - 1}] 0] eq "n" ? $x - 0.25 : $x - 0.07}]
+                set left [expr {$x - 0.07}]
+                if {[lindex $segs [expr {$i - 1}] 0] eq "n"} {
+                    set w0 [lindex $segs [expr {$i - 2}] 2]
+                    set left [expr {$x - ($w0 < $w ? 0.23 : [series_gap $w0 $w])}]
+                }
                 set nxt [lindex $segs [expr {$i + 1}] 0]
                 if {$nxt eq "n"} {
-                    set gapr 0.25
+                    set w1 [lindex $segs [expr {$i + 2}] 2]
+                    set gapr [series_gap $w $w1]
                 } else {
                     set h 0.3
                     if {$i + 2 < $n && [lindex $segs [expr {$i + 2}] 0] eq "g"} { set h [expr {max($h, [lindex $segs [expr {$i + 2}] 2])}] }
                     set h [expr {max($h, $w)}]
                     set gapr [expr {$w < $h ? 0.14 : 0.11}]
                 }
-                set right [expr {$x + $l + ($nxt eq "n" ? 0.25 : $gapr - 0.07)}]
+                set right [expr {$x + $l + $gapr - 0.07}]
+                if {$nxt eq "n"} {
+                    set right [expr {$x + $l + ($w1 < $w ? 0.23 : $gapr)}]
+                }
                 r $dtype $left [expr {$yc - $w / 2.0}] $right [expr {$yc + $w / 2.0}]
                 r poly $x [expr {$yc - $w / 2.0 - 0.18}] [expr {$x + $l}] [expr {$yc + $w / 2.0 + 0.18}]
                 lappend out [expr {$x + $l / 2.0}]
@@ -439,13 +455,14 @@ foreach k {0 9} outer [list 0 [expr {[llength $row] - 1}]] {
     r m1 [expr {min($x, $xo) - 0.08}] [expr {$ya - 0.13}] [expr {max($x, $xo) + 0.08}] [expr {$edge_a + 0.1}]
 }
 
-# tail beside the pair, drain on a common row, as far from sa_q as the vss line allows;
-# sae crosses the pair over the lowest common row so that it passes both outputs alike
+# tail beside the pair, drain on a common row, as far from sa_q as the vss line allows, and its
+# tail_en switch in series on the vss side; sae crosses the pair over the lowest common row so
+# that it passes both outputs alike
 set y_tail [expr {$cell_w - $vss_x - 0.08 - 0.18 - 0.13}]
 set sae_x [expr {$y_tail - $tail_w / 2.0 - 0.27}]
 if {$sae_x - 0.15 < $edge_b + 0.36} { error "tail gate contact too close to the input pair" }
 set x_drain [lindex $row $tail_row]
-lassign [strip ndiff [expr {$x_drain - 0.15}] $y_tail [list c [list g $tail_l $tail_w] c]] t0 tg t1
+lassign [strip ndiff [expr {$x_drain - 0.15}] $y_tail [list c [list g $tail_l $tail_w] n [list g $switch_l $switch_w] c]] t0 tg sg t1
 r m1 [expr {$x_drain - 0.08}] [expr {$edge_b - 0.02}] [expr {$x_drain + 0.08}] $y_tail
 r m1 [expr {$t1 - 0.08}] $y_tail [expr {$t1 + 0.08}] [expr {$cell_w - $vss_x + 0.08}]
 set x_sae [lindex $row 9]
@@ -458,8 +475,27 @@ r m2 [expr {$x_sae - 0.1}] [expr {$sae_x - 0.1}] [expr {$x_sae + 0.1}] [expr {$s
 r m3 [expr {$x_sae - 0.105}] 0 [expr {$x_sae + 0.105}] $cell_w
 set pair_len [expr {max([lindex $row end], $t1) + 0.15}]
 
+# tail_en taken up to metal5, its contact clear of the tail gate and of the source contact's metal
+# and its via pads turned away from sa_q; the metal5 bar reaches as far past sa_qb as past sa_q
+# so that it crosses both alike
+set x_tail_en [expr {max($sg, $tg + $tail_l / 2.0 + 0.33)}]
+set tail_en_x [expr {$y_tail - max($switch_w, 0.3) / 2.0 - 0.3}]
+set hs [expr {$switch_l / 2.0}]
+r poly [expr {$sg - $hs}] $tail_en_x [expr {$sg + $hs}] [expr {$y_tail - $switch_w / 2.0}]
+pcon $x_tail_en $tail_en_x
+via1 $x_tail_en $tail_en_x 0
+r m1 [expr {$x_tail_en - 0.105}] [expr {$tail_en_x - 0.3}] [expr {$x_tail_en + 0.105}] [expr {$tail_en_x + 0.15}]
+foreach layer {m2 m3 m4} {
+    r $layer [expr {$x_tail_en - 0.1}] [expr {$tail_en_x - 0.145}] [expr {$x_tail_en + 0.1}] [expr {$tail_en_x + 0.58}]
+}
+via2 $x_tail_en $tail_en_x 0
+via3 $x_tail_en $tail_en_x
+via4 $x_tail_en $tail_en_x
+r m5 [expr {$x_tail_en - 0.1}] [expr {$cell_w - $tail_en_x - 0.145}] [expr {$x_tail_en + 0.1}] [expr {$tail_en_x + 0.145}]
+
 set turn 0; set oy 0
 set sae_y [expr {$y_pair - $x_sae}]
+set tail_en_y [expr {$y_pair - $x_tail_en}]
 lab sae m3 0.1 $sae_y
 set pair_bot [expr {$y_pair - $pair_len}]
 
@@ -515,6 +551,10 @@ via1 $lq [expr {$yl + $hl / 2.0}] 0
 via1 $lqb [expr {$yl - $hl / 2.0}] 0
 lab sa_q m2 $lq [expr {$yr - 0.3}]
 lab sa_qb m2 $lqb [expr {$yr - 0.3}]
+
+# tail_en down the axis over the load's supply, to where the outputs end
+r m5 [expr {$axis - 0.1}] [expr {$ygy - 0.1}] [expr {$axis + 0.1}] [expr {$tail_en_y + 0.1}]
+lab tail_en m5 $axis [expr {$yr - 0.3}]
 
 # load supply, metal4 up to the write driver, on the axis past the outputs
 foreach x [list $l0 $l2 $l4] {

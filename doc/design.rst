@@ -201,7 +201,7 @@ Supplies and the drawn column
 
 The assembly ``korvel`` has one supply port for each block group: ``vdd_sequencer``, ``vdd_row`` (predecoders and wordline drivers), ``vdd_timing`` (timing control and replica column), ``vdd_cell``, ``vdd_pch`` and ``vdd_sa`` (the three supplies of each column: bit cells, precharge and equalizer, sense amplifier and write driver) and ``vdd_latch``. The energy and standby benches feed each from its own source and print its share; every other bench joins them at one supply.
 
-The column is drawn in Magic by ``layout/column.tcl`` (``make layout``) and every whole-macro bench simulates its extracted netlist (capacitance only) in all 16 places. The bit cell is 4.98 by 1.495 um, so the column is 4.98 um wide and 44.8 um tall (223 um2). The schematic cells inside it carry no estimated wire loads, since the extraction carries the real ones. The replica cells and the one-column read bench carry the extracted figures as estimates.
+The column is drawn in Magic by ``layout/column.tcl`` (``make layout``) and every whole-macro bench simulates its extracted netlist (capacitance only) in all 16 places. The bit cell is 4.98 by 1.52 um, so the column is 4.98 um wide and 43.6 um tall (217 um2). The schematic cells inside it carry no estimated wire loads, since the extraction carries the real ones. The replica cells and the one-column read bench carry the extracted figures as estimates.
 
 .. list-table:: Extracted wiring of one column against the first build's estimates
    :header-rows: 1
@@ -210,19 +210,22 @@ The column is drawn in Magic by ``layout/column.tcl`` (``make layout``) and ever
      - extracted
      - estimate of the first build
    * - bl, blb
-     - 6.84 fF each (0.43 fF a cell)
+     - 6.84 and 6.85 fF (0.43 fF a cell)
      - 8 fF (0.5 fF a cell)
    * - each wordline, across one column
-     - 1.35 fF
+     - 1.31 to 1.36 fF
      - 0.5 fF
    * - sae, across one column
-     - 1.45 fF (23.2 fF for 16 columns)
+     - 1.63 fF (26.1 fF for 16 columns)
      - 0.5 fF (8 fF for 16 columns)
+   * - tail_en, within its column
+     - 1.19 fF
+     - not in the first build
    * - pch_n, wen, din
      - 1.02 fF, 0.99 fF, 0.94 fF
      - 0.5 fF, 0.5 fF, 1 fF
 
-These figures come from ``signoff extract signoff/column.toml column`` on the layout of commit d118e4a. The wordline and ``sae`` carry more wire than estimated, because the metal3 wordline runs over the whole cell width and ``sae`` crosses the amplifier's full width.
+These figures come from ``signoff extract signoff/column.toml column`` on the layout of commit 66e38d6. The wordline and ``sae`` carry more wire than estimated, because the metal3 wordline runs over the whole cell width and ``sae`` crosses the amplifier's full width. Of the ``sae`` figure 0.28 fF is coupling to the ``tail_en`` via island beside the tail.
 
 Departures from the plan
 ------------------------

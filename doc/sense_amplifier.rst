@@ -51,7 +51,7 @@ Layout
 
 The amplifier is drawn below the write driver in each column (``layout/column.tcl``). The input pair runs down the column's axis on one diffusion of ten fingers, each 1.15 um wide: dummy, A A, B B, B B, A A, dummy, where A is XM1 (gate ``bl``, drain ``sa_qb``) and B is XM2 (gate ``blb``, drain ``sa_q``). Each pair of fingers shares its drain row, so both outputs drain two rows of the same size, each between two gates of its own device, and every other row is the common source. A and B have one centroid and neither sits at a diffusion edge. Each dummy's gate is strapped to the outer common row beside it, so gate, source and drain are one net, the dummy is held off at zero VGS and LVS drops it. A dummy to vss was not used, since it would leak in parallel with the tail in standby.
 
-The A gates are contacted on the ``bl`` side and the B gates on the ``blb`` side, one contact for each pair of fingers, so both bitlines reach the pair through two contacts. The common rows are contacted only in their middle and the drain rows only at their outer ends, under the output lines, which cuts the coupling between each output and the common rows beside it. The tail stands beside the lower fingers with its drain on a common row, and ``sae`` crosses the pair over the lowest common row. The reset and the load are centred on the axis below. ``sa_q`` and ``sa_qb`` run in Metal2 at equal offsets from the axis and over the same length, from the upper ``sa_qb`` row to the load's lower gate contact, because the load's gates on ``sa_q`` are contacted above the load and those on ``sa_qb`` below it.
+The A gates are contacted on the ``bl`` side and the B gates on the ``blb`` side, one contact for each pair of fingers, so both bitlines reach the pair through two contacts. The common rows are contacted only in their middle and the drain rows only at their outer ends, under the output lines, which cuts the coupling between each output and the common rows beside it. The tail stands beside the lower fingers with its drain on a common row, and the tail switch follows it on the same diffusion with its source on the vss line. ``sae`` crosses the pair over the lowest common row. ``tail_en`` is taken up to Metal5 beside the switch, crosses both output lines on a bar that reaches as far past ``sa_qb`` as past ``sa_q``, and runs down the axis over the load's Metal4 supply. It ends, labelled, at the level where ``sa_q`` and ``sa_qb`` end, so the output latch below the column reaches all three lines alike. The reset and the load are centred on the axis below. ``sa_q`` and ``sa_qb`` run in Metal2 at equal offsets from the axis and over the same length, from the upper ``sa_qb`` row to the load's lower gate contact, because the load's gates on ``sa_q`` are contacted above the load and those on ``sa_qb`` below it.
 
 .. list-table:: Extracted capacitance of the outputs in fF (``output_caps`` bench)
    :header-rows: 1
@@ -68,16 +68,37 @@ The A gates are contacted on the ``bl`` side and the B gates on the ``blb`` side
      - 4.27
      - 3.91
      - 28.0%
-   * - present pair (commit d118e4a)
+   * - redrawn pair (commit d118e4a)
      - 4.10
      - 3.12
      - 4.15
      - 3.12
      - 0.75%
+   * - tail switch, 6 um load (commit 66e38d6)
+     - 3.42
+     - 2.34
+     - 3.46
+     - 2.34
+     - 0.66%
 
 The ``output_caps`` bench reads the column's extracted netlist and sums, for each output, every extracted capacitor on it and the zero-bias junction of every drain and source on it, from AD and PD and the kit's cjorbot and cjorsti (``sg13g2_moslv_parm.lib``). Gate capacitance is not counted. Row ``sa_cap_mismatch`` holds the difference within 2% of the mean. The first drawn pair, qb0, A, cm, B, q, B, cm, A, qb1 with its dummies on separate diffusion, gave ``sa_qb`` both of A's outer drain ends against one shared drain of B.
 
-The common source carries 2.90 fF of wire and 5.15 fF of junction in the extracted netlist, against 1.48 fF and 2.11 fF with the first pair. The pair now has seven common rows instead of two, and Magic gives the second terminal of the first shorted dummy the whole node's diffusion area and perimeter (1.80 um2 and 21.3 um) in place of its own outer row (0.39 um2 and 2.98 um), so about 1.8 fF of that junction is not in the layout. In the one-column read (``column_read`` bench, extracted column, ``--samples 0``, commit d118e4a) stage 3, from ``sae`` to the restoring stage, is 1.155 ns at tt and 1.977 ns at slow and 0 C, against 1.058 ns and 1.805 ns with the first pair. With that terminal set to its own row by hand in the same deck, stage 3 is 1.108 ns and 1.896 ns.
+The narrower load takes 0.78 fF of junction and about 0.7 fF of wire off each output. The coupling of the two control lines into the outputs is given below (``signoff extract signoff/column.toml column``, commit 66e38d6). The ``tail_en`` via island stands nearer ``sa_q`` than ``sa_qb``, and its pads run across the column towards the vss line to keep that difference small (failure note "tail_en via island beside sa_q"). ``tail_en`` falls only after the column's latch has decided, when the outputs are already apart.
+
+.. list-table:: Extracted coupling of the control lines into the outputs in fF
+   :header-rows: 1
+
+   * - line
+     - to sa_q
+     - to sa_qb
+   * - sae
+     - 0.186
+     - 0.152
+   * - tail_en
+     - 0.049
+     - 0.026
+
+The common source carries 2.87 fF of wire and 5.15 fF of junction in the extracted netlist, against 1.48 fF and 2.11 fF with the first pair. The pair has seven common rows instead of two, and Magic gives the second terminal of the first shorted dummy the whole node's diffusion area and perimeter (1.80 um2 and 21.3 um) in place of its own outer row (0.39 um2 and 2.98 um), so about 1.8 fF of that junction is not in the layout. In the one-column read (``column_read`` bench, extracted column, ``--samples 0``, commit d118e4a) stage 3, from ``sae`` to the restoring stage, is 1.155 ns at tt and 1.977 ns at slow and 0 C, against 1.058 ns and 1.805 ns with the first pair. With that terminal set to its own row by hand in the same deck, stage 3 is 1.108 ns and 1.896 ns.
 
 Input common-mode headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -60,9 +60,9 @@ xpchload pch_n 0 cparasitic c=27.2f
 xwenload wen 0 cparasitic c=35f
 xwlenload wl_en 0 cparasitic c=33f
 
-* this column's own lines: ready from the farthest column to the completion gate, the outputs
-* down to the latch, as estimated in the array
-xwready ready 0 cparasitic c=12.7f
+* this column's own lines as estimated in the array: ready to its group's nand4 from an outer
+* column of the group, the outputs down to the latch
+xwready ready 0 cparasitic c=1.87f
 xwsaq sa_q 0 cparasitic c=0.75f
 xwsaqb sa_qb 0 cparasitic c=0.75f
 

@@ -28,24 +28,25 @@ xrow15 pl3 ph3 wl_en wl15 vdd_row vss wordline_driver
 xreplica wl_en pch_n rbl rwl vdd_timing vss replica_column
 xtiming act we_q rst rbl rwl ready0 ready1 ready2 ready3 ready4 ready5 ready6 ready7 ready8 ready9 ready10 ready11 ready12 ready13 ready14 ready15 wl_en pch_n sae wen vdd_timing vss timing_control
 
-* estimated wire, 0.15 fF/um as on the extracted bitline: each ready line runs from its latch to the
-* completion gate beside column 0 (5 um plus 4.98 um a column), sa_q and sa_qb 5 um down to the latch
-xwready0 ready0 vss cparasitic c=1.50f
-xwready1 ready1 vss cparasitic c=2.24f
-xwready2 ready2 vss cparasitic c=2.99f
-xwready3 ready3 vss cparasitic c=3.74f
-xwready4 ready4 vss cparasitic c=4.49f
-xwready5 ready5 vss cparasitic c=5.23f
-xwready6 ready6 vss cparasitic c=5.98f
-xwready7 ready7 vss cparasitic c=6.73f
-xwready8 ready8 vss cparasitic c=7.47f
-xwready9 ready9 vss cparasitic c=8.22f
-xwready10 ready10 vss cparasitic c=8.97f
-xwready11 ready11 vss cparasitic c=9.71f
-xwready12 ready12 vss cparasitic c=10.46f
-xwready13 ready13 vss cparasitic c=11.21f
-xwready14 ready14 vss cparasitic c=11.96f
-xwready15 ready15 vss cparasitic c=12.70f
+* estimated wire, 0.15 fF/um as on the extracted bitline: each ready line runs 5 um down and
+* along to its group's nand4, which sits in the middle of its four columns; sa_q and sa_qb run
+* 5 um down to the latch
+xwready0 ready0 vss cparasitic c=1.87f
+xwready1 ready1 vss cparasitic c=1.12f
+xwready2 ready2 vss cparasitic c=1.12f
+xwready3 ready3 vss cparasitic c=1.87f
+xwready4 ready4 vss cparasitic c=1.87f
+xwready5 ready5 vss cparasitic c=1.12f
+xwready6 ready6 vss cparasitic c=1.12f
+xwready7 ready7 vss cparasitic c=1.87f
+xwready8 ready8 vss cparasitic c=1.87f
+xwready9 ready9 vss cparasitic c=1.12f
+xwready10 ready10 vss cparasitic c=1.12f
+xwready11 ready11 vss cparasitic c=1.87f
+xwready12 ready12 vss cparasitic c=1.87f
+xwready13 ready13 vss cparasitic c=1.12f
+xwready14 ready14 vss cparasitic c=1.12f
+xwready15 ready15 vss cparasitic c=1.87f
 xwsaq0 sa_q0 vss cparasitic c=0.75f
 xwsaqb0 sa_qb0 vss cparasitic c=0.75f
 xwsaq1 sa_q1 vss cparasitic c=0.75f

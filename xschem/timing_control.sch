@@ -1641,3 +1641,27 @@ C {lab_wire.sym} 2180 3760 0 0 {name=l73 sig_type=std_logic lab=pch_q}
 C {lab_wire.sym} 2400 3900 0 0 {name=l74 sig_type=std_logic lab=pch}
 C {lab_wire.sym} 2180 4120 0 0 {name=l75 sig_type=std_logic lab=pch_m}
 C {lab_wire.sym} 2180 4240 0 0 {name=l76 sig_type=std_logic lab=pch_r}
+T {completion group lines, each from its nand4
+beside its four columns to the all-ready gate
+beside column 0, 5 um plus 4.98 um a column
+at 0.15 fF/um} 4560 1140 0 0 0.2 0.2 {}
+N 4620 1370 4620 1320 {lab=ready_group0_n}
+N 4620 1430 4620 1480 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4620 1400 0 0 {name=CRG0 model=cparasitic C=2.24f spiceprefix=X}
+C {lab_pin.sym} 4620 1320 0 0 {name=lrg0 sig_type=std_logic lab=ready_group0_n}
+C {lab_pin.sym} 4620 1480 0 0 {name=lrgv0 sig_type=std_logic lab=vss}
+N 4780 1370 4780 1320 {lab=ready_group1_n}
+N 4780 1430 4780 1480 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4780 1400 0 0 {name=CRG1 model=cparasitic C=5.24f spiceprefix=X}
+C {lab_pin.sym} 4780 1320 0 0 {name=lrg1 sig_type=std_logic lab=ready_group1_n}
+C {lab_pin.sym} 4780 1480 0 0 {name=lrgv1 sig_type=std_logic lab=vss}
+N 4940 1370 4940 1320 {lab=ready_group2_n}
+N 4940 1430 4940 1480 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4940 1400 0 0 {name=CRG2 model=cparasitic C=8.22f spiceprefix=X}
+C {lab_pin.sym} 4940 1320 0 0 {name=lrg2 sig_type=std_logic lab=ready_group2_n}
+C {lab_pin.sym} 4940 1480 0 0 {name=lrgv2 sig_type=std_logic lab=vss}
+N 5100 1370 5100 1320 {lab=ready_group3_n}
+N 5100 1430 5100 1480 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5100 1400 0 0 {name=CRG3 model=cparasitic C=11.21f spiceprefix=X}
+C {lab_pin.sym} 5100 1320 0 0 {name=lrg3 sig_type=std_logic lab=ready_group3_n}
+C {lab_pin.sym} 5100 1480 0 0 {name=lrgv3 sig_type=std_logic lab=vss}

@@ -58,7 +58,7 @@ The replica wordline is driven by a 17th wordline driver with both predecoded in
 Output latch and completion
 ---------------------------
 
-The sense amplifier's low output stops near the pair's common source (about 0.5 V at tt), so the output latch starts with a rail-to-rail restoring stage (PMOS inputs on sa_q and sa_qb, cross-coupled NMOS load, reset while sae is low). A NOR set-reset latch with rst follows, then the dout buffer. Each latch raises ``ready`` once it holds the amplifier's decision, and the timing control ANDs the 16 ready signals. No dummy amplifier ends sae, so a column with a large offset is waited for.
+The sense amplifier's low output stops near the pair's common source (about 0.5 V at tt), so the output latch starts with a rail-to-rail restoring stage (PMOS inputs on sa_q and sa_qb, cross-coupled NMOS load, reset while sae is low). A NOR set-reset latch with rst follows, then the dout buffer. Each latch raises ``ready`` once it holds the amplifier's decision, and the timing control ANDs the 16 ready signals. No dummy amplifier ends sae, so a column with a large offset is waited for. The complement of ``ready`` (``tail_en``) goes back to the column's own amplifier and opens a switch in series with its tail, so each amplifier stops drawing current at its own decision rather than when ``sae`` falls.
 
 Supplies and the drawn column
 -----------------------------

@@ -1,6 +1,6 @@
 # Korvel
 
-Korvel is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP SG13G2, built from sg13_lv devices only and run from one supply of 1.08 to 1.32 V over 0 to 70 C. It is the sample buffer of a wearable biosignal patch, so standby current and read energy come first. A word is a row, so every access reads or writes all 16 columns. Reads are self-timed by a replica bitline column that fires sense enable and ends the wordline. The sense amplifier is a source-coupled NMOS pair with a long, sae-switched tail of about 15 uA and a cross-coupled PMOS load, followed by a restoring stage and a set-reset output latch.
+Korvel is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP SG13G2, built from sg13_lv devices only and run from one supply of 1.08 to 1.32 V over 0 to 70 C. It is the sample buffer of a wearable biosignal patch, so standby current and read energy come first. A word is a row, so every access reads or writes all 16 columns. Reads are self-timed by a replica bitline column that fires sense enable and ends the wordline. The sense amplifier is a source-coupled NMOS pair with a long, sae-switched tail of about 16 uA and a cross-coupled PMOS load, followed by a restoring stage and a set-reset output latch, which cuts its own column's tail once it holds the decision.
 
 ## Block diagram
 

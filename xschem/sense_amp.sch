@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {load, short for the lowest |vgs,p|; the
-narrowest that holds loop gain and headroom
+T {load, 0.15 um since shorter raises |vtp|;
+the narrowest that holds loop gain and headroom
 at fs and 0 C, since its gate and overlap
 are most of c_out; two fingers} -70 -220 0 0 0.2 0.2 {}
 T {reset to vdd

@@ -40,7 +40,7 @@ Ports
 Timing
 ------
 
-Inputs are sampled at the rising edge of clk. An enabled cycle raises ``act`` inside the macro at that edge and ends it at the falling edge, so clk must stay high long enough for the read to finish (5 ns covers the worst corner, whose access is 4.4 ns). A read puts the word on ``dout`` one access time after the edge. The constraints of the sequencer assume a 50 ns clock (20 MHz) with inputs launched 10 ns after the previous edge. In a read the wordline closes as soon as the replica bitline fires the sense amplifiers. In a write it stays open until act falls.
+Inputs are sampled at the rising edge of clk. An enabled cycle raises ``act`` inside the macro at that edge and ends it at the falling edge, so clk must stay high long enough for the read to finish (5 ns covers the worst corner, whose access is 4.3 ns). A read puts the word on ``dout`` one access time after the edge. The constraints of the sequencer assume a 50 ns clock (20 MHz) with inputs launched 10 ns after the previous edge. In a read the wordline closes as soon as the replica bitline fires the sense amplifiers. In a write it stays open until act falls.
 
 .. code-block:: text
 
@@ -69,19 +69,19 @@ Inputs are sampled at the rising edge of clk. An enabled cycle raises ``act`` in
      - 50 ns or more (20 MHz), as constrained in the flow
      - ``flow/constraint.sdc``
    * - clk high time
-     - at least the access time at the operating corner (4.4 ns at slow and 70 C)
-     - ``read`` bench, CI run of commit 1b6f088
+     - at least the access time at the operating corner (4.3 ns at slow and 70 C)
+     - ``read`` bench, CI run of commit 0d0c248
    * - input setup and hold at clk
-     - met with 10 ns input delay in a 50 ns cycle at the kit's slow and fast views with a 5% derate (worst hold slack 0.12 ns)
-     - ``flow`` bench, CI run of commit 1b6f088
+     - met with 10 ns input delay in a 50 ns cycle at the kit's slow and fast views with a 5% derate (worst hold slack 0.11 ns)
+     - ``flow`` bench, CI run of commit 0d0c248
    * - reset
      - rst_n low for at least one clk edge; the first access may start on the third rising edge after release
-     - ``logic`` bench (reset test), CI run of commit 1b6f088
+     - ``logic`` bench (reset test), CI run of commit 0d0c248
 
 Results
 -------
 
-Every row of the specification and of the project at every corner, from the CI run of commit 1b6f088 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-26). Both sign-off configurations ended SIGNOFF OPEN, with only the rows of the open-items list unmet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C), fast (ff, 1.32 V, 70 C), sf (1.08 V, 0 C) and fs (1.08 V, 70 C). Each cell holds the worst figure over the temperatures and samples that the row names, and a blank cell is a corner at which the row is not judged. "Extracted column" is the drawn column's extracted netlist (capacitance only) in all 16 places of the schematic array, with every other block from its schematic; "schematic" is a bench of schematic cells alone. The logic and flow rows have no process corner and stand under tt. The table is written by ``scripts/results_table.py`` from the run's ``spec/values.csv``.
+Every row of the specification and of the project at every corner, from the CI run of commit 0d0c248 (``.ci/run`` on a clean clone beside a copy of the shared folder, with an empty HOME, 2026-12-26). Both sign-off configurations ended SIGNOFF OPEN, with only the rows of the open-items list unmet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C), fast (ff, 1.32 V, 70 C), sf (1.08 V, 0 C) and fs (1.08 V, 70 C). Each cell holds the worst figure over the temperatures and samples that the row names, and a blank cell is a corner at which the row is not judged. "Extracted column" is the drawn column's extracted netlist (capacitance only) in all 16 places of the schematic array, with every other block from its schematic; "schematic" is a bench of schematic cells alone. The logic and flow rows have no process corner and stand under tt. The table is written by ``scripts/results_table.py`` from the run's ``spec/values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -95,87 +95,6 @@ Every row of the specification and of the project at every corner, from the CI r
      - fs
      - source
      - status
-   * - access
-     - at most 5 ns
-     - 2.732
-     - 4.413
-     - 1.884
-     - 3.411
-     - 3.363
-     - extracted column
-     - met
-   * - split
-     - at least 100 mV
-     -
-     - 1013
-     -
-     -
-     -
-     - extracted column
-     - met
-   * - offset
-     - at most 12 mV
-     - 7.541
-     -
-     -
-     -
-     -
-     - schematic
-     - met
-   * - read_snm
-     - at least 100 mV
-     - 207.7
-     - 233.8
-     - 148.2
-     - 227.4
-     - 156.2
-     - schematic
-     - met
-   * - write_margin
-     - at least 250 mV
-     - 501.1
-     - 368.5
-     - 649.8
-     - 370.5
-     - 484.1
-     - schematic
-     - met
-   * - standby
-     - at most 1.5 uA
-     - 0.03307
-     - 0.002416
-     - 1.04
-     - 0.0147
-     - 0.1925
-     - extracted column
-     - met
-   * - read_energy
-     - at most 2 pJ
-     - 2.665
-     -
-     -
-     -
-     -
-     - extracted column
-     - missed, pending
-   * - standby_stretch
-     - at most 0.75 uA
-     - 0.03307
-     - 0.002416
-     - 1.04
-     - 0.0147
-     - 0.1925
-     - extracted column
-     - missed (stretch)
-   * - access_stretch
-     - at most 3 ns
-     - 2.732
-     - 4.413
-     - 1.884
-     - 3.411
-     - 3.363
-     - extracted column
-     - missed (stretch)
    * - function_tt
      - at most 0
      - 0
@@ -203,13 +122,94 @@ Every row of the specification and of the project at every corner, from the CI r
      - 512
      - extracted column
      - met
+   * - access
+     - at most 5 ns
+     - 2.656
+     - 4.328
+     - 1.816
+     - 3.333
+     - 3.281
+     - extracted column
+     - met
+   * - split
+     - at least 100 mV
+     -
+     - 947.4
+     -
+     -
+     -
+     - extracted column
+     - met
+   * - offset
+     - at most 12 mV
+     - 8.148
+     -
+     -
+     -
+     -
+     - schematic
+     - met
+   * - read_snm
+     - at least 100 mV
+     - 230.5
+     - 244.7
+     - 185.6
+     - 237.4
+     - 171.2
+     - schematic
+     - met
+   * - write_margin
+     - at least 250 mV
+     - 490.6
+     - 350.4
+     - 635.3
+     - 359.8
+     - 480.5
+     - schematic
+     - met
+   * - standby
+     - at most 1.5 uA
+     - 0.0305
+     - 0.002323
+     - 0.9834
+     - 0.0135
+     - 0.1829
+     - extracted column
+     - met
+   * - read_energy
+     - at most 2 pJ
+     - 2.24
+     -
+     -
+     -
+     -
+     - extracted column
+     - missed, pending
+   * - standby_stretch
+     - at most 0.75 uA
+     - 0.0305
+     - 0.002323
+     - 0.9834
+     - 0.0135
+     - 0.1829
+     - extracted column
+     - missed (stretch)
+   * - access_stretch
+     - at most 3 ns
+     - 2.656
+     - 4.328
+     - 1.816
+     - 3.333
+     - 3.281
+     - extracted column
+     - missed (stretch)
    * - model_access
      - at most 15 %
-     - 1.773
-     - 2.567
-     - 0.6674
-     - 0.8454
-     - 1.401
+     - 4.821
+     - 4.639
+     - 0.08293
+     - 4.748
+     - 0.437
      - model against extracted column
      - met
    * - logic_bench
@@ -250,7 +250,7 @@ Every row of the specification and of the project at every corner, from the CI r
      - met
    * - flow_setup_slow
      - at least 0 ns
-     - 13.64
+     - 13.65
      -
      -
      -
@@ -259,7 +259,7 @@ Every row of the specification and of the project at every corner, from the CI r
      - met
    * - flow_hold_slow
      - at least 0 ns
-     - 0.2901
+     - 0.271
      -
      -
      -
@@ -268,7 +268,7 @@ Every row of the specification and of the project at every corner, from the CI r
      - met
    * - flow_setup_fast
      - at least 0 ns
-     - 14.42
+     - 14.43
      -
      -
      -
@@ -277,7 +277,7 @@ Every row of the specification and of the project at every corner, from the CI r
      - met
    * - flow_hold_fast
      - at least 0 ns
-     - 0.123
+     - 0.1148
      -
      -
      -
@@ -286,29 +286,29 @@ Every row of the specification and of the project at every corner, from the CI r
      - met
    * - sa_headroom
      - at least 0 mV
-     - 62.36
-     - 56.38
-     - 60.45
-     - 119.9
-     - 4.456
+     - 64.97
+     - 63.95
+     - 59.13
+     - 125.6
+     - 6.921
      - schematic
      - met
    * - sa_loop_gain
      - at least 1.5
-     - 4.382
-     - 4.484
-     - 4.35
-     - 5.413
-     - 1.962
+     - 4.083
+     - 4.362
+     - 3.962
+     - 5.176
+     - 1.792
      - schematic
      - met
    * - sa_steering
      - at least 99 %
-     - 99.17
-     - 99.06
-     - 99.26
-     - 99.04
-     - 99.37
+     - 99.19
+     - 99.08
+     - 99.28
+     - 99.05
+     - 99.39
      - schematic
      - met
    * - offset_fs
@@ -317,7 +317,7 @@ Every row of the specification and of the project at every corner, from the CI r
      -
      -
      -
-     - 7.604
+     - 8.14
      - schematic
      - met
    * - sa_latch_set
@@ -331,11 +331,11 @@ Every row of the specification and of the project at every corner, from the CI r
      - met
    * - ready_after_latch
      - at least 0 ps
-     - 106.5
-     - 193.2
-     - 67
-     - 146.1
-     - 134.8
+     - 116.7
+     - 220.5
+     - 73.88
+     - 159
+     - 145.1
      - schematic
      - met
    * - write_overlap
@@ -350,7 +350,7 @@ Every row of the specification and of the project at every corner, from the CI r
    * - powerup_precharge
      - at most 10 %
      -
-     - 9.238e-07
+     - 9.226e-07
      - 5.956e-05
      -
      -
@@ -359,8 +359,8 @@ Every row of the specification and of the project at every corner, from the CI r
    * - powerup_wordlines
      - at most 10 %
      -
-     - 8.64e-06
-     - 7.821e-05
+     - 8.597e-06
+     - 7.648e-05
      -
      -
      - extracted column
@@ -368,8 +368,8 @@ Every row of the specification and of the project at every corner, from the CI r
    * - powerup_sae
      - at most 10 %
      -
-     - 1.433e-05
-     - 0.000139
+     - 2.623e-05
+     - 0.0001132
      -
      -
      - extracted column
@@ -377,8 +377,8 @@ Every row of the specification and of the project at every corner, from the CI r
    * - powerup_dout
      - at most 10 %
      -
-     - 3.719e-07
-     - 0.0002662
+     - 5.113e-07
+     - 0.0003078
      -
      -
      - extracted column
@@ -393,7 +393,7 @@ Every row of the specification and of the project at every corner, from the CI r
      - extracted column
      - met
 
-The drawn column passes the kit's DRC and LVS (112 devices, 26 ports) in the same run, and reads and writes without error at every corner on its own (rows column_function and column_bits). Its LU.b and wide-metal spacing are measured by ``make rules`` in CI (0 violations) because the sign-off tool does not judge a measurement that reads no netlist. These two rows and read_energy stay in the open-items list.
+The drawn column passes the kit's DRC and LVS (113 devices, 27 ports) in the same run, reads and writes without error at every corner on its own (rows column_function and column_bits), and its extracted sa_q and sa_qb differ by 0.66% (row sa_cap_mismatch). Its LU.b and wide-metal spacing are measured by ``make rules`` in CI (0 violations) because the sign-off tool does not judge a measurement that reads no netlist. These two rows and read_energy stay in the open-items list.
 
 The real-number model (``rtl/korvel_model.sv``) gives these figures beside the transistors' in the same run, with its parameters taken from block runs at the same corner:
 
@@ -408,47 +408,47 @@ The real-number model (``rtl/korvel_model.sv``) gives these figures beside the t
      - standby, model
      - standby, transistors
    * - tt
-     - 2.681 ns
-     - 2.634 ns
-     - 2.76 pJ
-     - 2.66 pJ
-     - 0.040 uA
-     - 0.033 uA
-   * - slow
-     - 4.390 ns
-     - 4.280 ns
-     - 2.24 pJ
-     - 2.14 pJ
-     - 0.0085 uA
-     - 0.0024 uA
-   * - fast
-     - 1.871 ns
-     - 1.884 ns
-     - 3.42 pJ
-     - 3.35 pJ
-     - 1.051 uA
-     - 1.040 uA
-   * - sf
-     - 3.356 ns
-     - 3.328 ns
+     - 2.668 ns
+     - 2.545 ns
+     - 2.36 pJ
      - 2.23 pJ
-     - 2.14 pJ
-     - 0.021 uA
-     - 0.015 uA
+     - 0.048 uA
+     - 0.030 uA
+   * - slow
+     - 4.406 ns
+     - 4.211 ns
+     - 1.94 pJ
+     - 1.81 pJ
+     - 0.0188 uA
+     - 0.0023 uA
+   * - fast
+     - 1.818 ns
+     - 1.816 ns
+     - 2.92 pJ
+     - 2.80 pJ
+     - 1.013 uA
+     - 0.983 uA
+   * - sf
+     - 3.422 ns
+     - 3.267 ns
+     - 1.90 pJ
+     - 1.79 pJ
+     - 0.030 uA
+     - 0.013 uA
    * - fs
-     - 3.410 ns
-     - 3.363 ns
-     - 2.25 pJ
-     - 2.17 pJ
-     - 0.198 uA
-     - 0.193 uA
+     - 3.295 ns
+     - 3.281 ns
+     - 1.94 pJ
+     - 1.84 pJ
+     - 0.197 uA
+     - 0.183 uA
 
-The model's access time is taken at each corner's own temperature, so at slow it is the 0 C figure and not the 70 C worst of the access row. The model puts a write at 1.86 pJ at tt, a figure that no transistor bench measures.
+The model's access time is taken at each corner's own temperature, so at slow it is the 0 C figure and not the 70 C worst of the access row. The model puts a write at 1.84 pJ at tt, a figure that no transistor bench measures.
 
 Area
 ----
 
-The drawn column (16 bit cells, precharge and equalizer, write driver and sense amplifier) is 4.98 by 43.6 um, 217.1 um2 (LVS of the CI run of commit 1b6f088). The macro is not drawn as a whole. Its area is estimated at about 8,900 um2 (0.009 mm2) from these parts:
+The drawn column (16 bit cells, precharge and equalizer, write driver and sense amplifier) is 4.98 by 43.57 um, 216.95 um2 (LVS of the CI run of commit 0d0c248). The macro is not drawn as a whole. Its area is estimated at about 8,900 um2 (0.009 mm2) from these parts:
 
 .. list-table::
    :header-rows: 1

@@ -15,8 +15,8 @@ The sequencer is synthesised from ``rtl/sequencer.sv`` by Yosys to the kit's sg1
      - clock
      - function
    * - rst_sync[1:0]
-     - clk rising, reset by rst_n
-     - asserts reset at once and releases it on the second rising edge; ``rst`` is its inverse and resets every other register
+     - clk through sg13g2_lgcp_1, gated by ``rst``, reset by rst_n
+     - asserts reset at once and releases it on the second rising edge; ``rst`` is its inverse and resets every other register. Its clock stops once it has released, which saves 0.024 pJ a read, and runs again from the first low phase after rst_n falls
    * - a_q[3:0], we_q
      - clk rising, loaded only when en is high
      - the access's address and write enable
@@ -230,11 +230,75 @@ These figures come from ``signoff extract signoff/column.toml column`` on the la
 Departures from the plan
 ------------------------
 
-A 16-cell bitline is light (about 14 fF with the drawn column's 6.5 fF of wire) and the cell's read current is near 45 uA at tt, so a data bitline discharges by about 1 V in the 0.5 ns that the replica loop needs to end the wordline. The split at sae is about 1 V at every corner instead of the planned 130 to 300 mV, and the bitline swing at the end of a read is the full supply instead of the planned 0.4 V. The split row is met by a wide margin, but every read costs the full bitline charge, and the sense amplifier sees a full-swing input, so its delay is set by I_SS slewing its output nodes rather than by regeneration. The read energy row stays unmet (failure note "Read energy over 2 pJ").
+A 16-cell bitline is light (about 14 fF with the drawn column's 6.8 fF of wire) and the cell with its 0.15/0.13 um access device reads about 67 uA at tt (``read_current`` bench), so a data bitline falls at about 4 V/ns while the replica loop takes 0.33 to 0.35 ns from the far wordline to ``sae`` at tt. The split at ``sae`` is about 1 V at every corner instead of the planned 130 to 300 mV, and the bitline swing at the end of a read is the full supply instead of the planned 0.5 V. The split row is met by a wide margin, but every read costs the full bitline charge. The minimum-width access device keeps 0.8 of the first build's current, not half, and a longer one that reads a third costs about 0.6 uA of standby at fast (failure note "Minimum-width access device reads 0.8 of the current, not half"). The row now closes about 0.1 ns after ``sae``, which ends the replica bitline's swing and the wordline pulse but not the data bitlines' swing (failure note "Bitline swing stays at the full supply after the early row close").
 
-The third revision took the access device to 0.15/0.13 um, doubled the replica cells and ends the row from the replica bitline, so the wordline now falls about 0.1 ns after ``sae`` at tt. The bitline still reaches ground before ``sae`` (split 1.12 V at tt and 1.01 V at slow, read bench on the schematic macro, commit 7e7ac02), because the wordline-to-sae time is the replica's fall and four gates, 0.38 ns at tt, and the cell falls at about 4 V/ns. The precharge share is 0.189 pJ on the schematic macro, whose column carries no bitline wire, and will read higher with the drawn column. Access at slow and 70 C grew from 4.54 to 4.66 ns on the schematic, 41 ps of it in the deeper wl_en_n stack and 0.17 ns in the amplifier stage (failure note "Early row close lets the high bitline droop under the amplifier").
+The cycle budgets of the revised plan (1.0, 0.4, 0.8 and 0.3 ns at slow and 70 C) are missed in every stage. The read at slow and 70 C with the extracted column takes 1.51, 0.53, 1.92 and 0.60 ns, 4.33 ns in all, within the plan's 4.6 ns and the access row's 5 ns (CI run of commit 0d0c248). Stage 3 is the amplifier's output slewing to the restoring stage's trip point, bound by the headroom and loop gain at fs and 0 C and by steering at sf and 70 C (failure note "Smaller tail and load at the same current density"); stage 1 is the sequencer's flip-flop and XOR, the matched act path and the wordline driver, and was not shortened further.
 
-The cycle budgets of the revised plan (1.0, 0.4, 0.8 and 0.3 ns at slow and 70 C) are missed in every stage. The read at slow and 70 C with the extracted column takes 1.47, 0.63, 1.94 and 0.46 ns, 4.41 ns in all, which meets the access row's 5 ns but not the plan's 4.0 ns for the extracted column (CI run of commit dd00b24). Stage 3 is bound by the sense amplifier's headroom (failure note "Sense amplifier speed against headroom"); stage 1 is the sequencer's flip-flop and XOR, the matched act path and the wordline driver, and was not shortened further.
+The read energy is 2.24 pJ at tt against the row's 2 pJ and the plan's budget of 1.86 pJ. The shares and what each switches are in the section below; the timing control and the precharge hold most of the gap, and the row stays unmet (failure note "Read energy over 2 pJ").
+
+Read energy
+-----------
+
+The energy bench reads rows 0 and 1 in turn at 20 MHz, so every dout toggles, and feeds each block group from its own supply. Each share is printed with its effective switched capacitance E / VDD^2. The figures come from the CI run of commit 0d0c248 at tt with the extracted column, beside the CI run of commit 1b6f088 and the plan's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - 1b6f088 (pJ)
+     - 0d0c248 (pJ)
+     - switched (fF)
+     - budget (pJ)
+     - what it switches now
+   * - sequencer
+     - 0.32
+     - 0.297
+     - 206
+     - 0.26
+     - seven kit flip-flops clocked every cycle, the write-data clock gate, ``act`` and the address into the predecoders; the synchroniser's clock stops once released
+   * - predecoders, wordline drivers, one wordline
+     - 0.11
+     - 0.098
+     - 68
+     - 0.11
+     - one wordline on 16 minimum-width access gates and the predecoded lines
+   * - timing control and replica column
+     - 0.59
+     - 0.613
+     - 426
+     - 0.42
+     - ``sae``, the replica wordline, ``wl_en``, the replica bitline, ``pch_n``, about 160 fF of its own gates (split by node above) and the four completion group lines
+   * - precharge and bitlines
+     - 0.33
+     - 0.311
+     - 216
+     - 0.20
+     - 16 bitlines swinging the full supply
+   * - sense amplifiers and write drivers
+     - 0.54
+     - 0.348
+     - 241
+     - 0.32
+     - each column's falling output, cut at its own decision
+   * - output latches
+     - 0.77
+     - 0.573
+     - 398
+     - 0.55
+     - the halved restoring stage and latch, ready and its wire to the group's NAND4, and dout into a flip-flop and 10 fF
+   * - total
+     - 2.67
+     - 2.240
+     - 1556
+     - 1.86
+     -
+
+The total includes the bit cells' own supply (0.0007 pJ), which switches only the cells' internal nodes. The read bench's single read at tt (2.23 to 2.24 pJ at 0 and 70 C) agrees with the energy bench.
+
+Bench loads
+-----------
+
+The ``gate_cap`` bench switches kit devices of two lengths across the supply and gives the gate capacitance with overlap: 1.68 fF/um for NMOS and 1.44 fF/um for PMOS at 0.13 um, 9.5 fF/um2 of channel and 0.44 fF/um of overlap for NMOS at tt (``signoff sim`` on commit d23885a; the bench has no row, so CI does not run it). The one-column read lumps the other 15 columns from these figures and each column's extracted wire (``sae`` 66.3 fF, ``pch_n`` 27.2 fF, ``wen`` 35 fF, and the other 15 wordline drivers on ``wl_en`` 33 fF). The array carries estimated wire at 0.15 fF/um, the extracted bitline's figure: each ready line runs to its group's NAND4 in the middle of its four columns (1.1 to 1.9 fF), the four group lines from there to the NOR4 beside column 0 (2.2 to 11.2 fF, inside the timing control), and sa_q and sa_qb 5 um down to the latch (0.75 fF each).
 
 Crossings of the ranges
 -----------------------

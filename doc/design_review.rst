@@ -208,69 +208,167 @@ The first build was read as a designer reads it, with benches rerun at other cor
      - Corrected in the plan.
      - none
 
+Third review: the built macro and the read-energy plan
+------------------------------------------------------
+
+The macro as built with its drawn column was read again with the energy shares of the CI run of commit 1b6f088 and the read waveforms at four corners (E1 to E6), the plan was revised, and one fresh reader worked failing cases through the revised plan (T1 onwards). T2 to T4 concern the retention mode, which is not built yet. Figures below come from the CI run of commit 0d0c248 with the extracted column unless another run is named; "sa bench" figures are from its schematic cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 37 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - The amplifiers' 0.54 pJ was each tail running until the last of 16 latches completed, nine gates after its own decision.
+     - high
+     - Each amplifier has a series switch in its tail on ``tail_en``, the complement of its own latch's ready, so its current stops at its own decision. With the smaller load and the earlier trip (T1) the share is 0.35 pJ at tt, 0.05 pJ over the review's 0.30 pJ and 0.03 pJ over the plan's 0.32 pJ. Every amplifier row holds at every corner and both temperature ends, the thinnest being headroom 6.9 mV at fs and 0 C, loop gain 1.79 at fs and 0 C and steering 99.05% at sf and 70 C.
+     - ``energy`` (``sa_pj``, ``sa_ff``); ``sa`` at 0 and 70 C (rows sa_headroom, sa_loop_gain, sa_steering); ``offset`` and ``offset_fs``
+   * - E2
+     - The split at ``sae`` was about 1 V at every corner and the bitlines swung the full supply, since the replica loop is gate delay and the cell reads about 45 uA.
+     - high
+     - The access device is at the minimum 0.15/0.13 um, eight replica cells discharge the replica bitline and the row is ended from the replica bitline through one gate beside the ``sae`` path. The kit's narrow NMOS keeps 0.8 of the current, not a third, so the split and swing are unchanged: split at slow 947 mV at 0 C and 945 mV at 70 C, swing 1.28 V at tt and 0 C. A third of the current needs a 0.4 um access length, whose off-current adds about 0.6 uA of standby at fast, so it was not taken (failure note "Read energy over 2 pJ"). The write margin (350 mV at slow) and read SNM (171 mV at fs) hold with the pull-up unchanged.
+     - ``read`` (``split_mv``, ``bl_swing_mv``) at every corner and both temperature ends; rows write_margin and read_snm
+   * - E3
+     - Each latch switched about 33 fF a read with its own ``sae`` inverter and a restoring stage and gates sized past their comments.
+     - medium
+     - The restoring stage and the gates on set and clear are halved and the ready gate's series PMOS are twice its NMOS. Each latch keeps its own ``sae`` inverter at the kit's minimum, because a shared ``sae_n`` line of about 55 fF switches more than 16 minimum inverters. The share is 0.57 pJ against 0.55, with the estimated ready wire included (E5).
+     - ``energy`` (``latch_pj``, ``latch_ff``)
+   * - E4
+     - The drawn pair put A's drains at the strip's ends and B's on one shared contact, so sa_qb carried about twice sa_q's junction, and A sat at a diffusion edge.
+     - medium
+     - The pair is one diffusion strip of ten fingers, dummy, A A, B B, B B, A A, dummy, each output draining two rows of the same size, the dummies' gates strapped to their outer rows. The extracted sa_q and sa_qb are 5.76 and 5.79 fF, 0.66% apart (28% before).
+     - ``output_caps`` in the column's configuration (row sa_cap_mismatch, at most 2%)
+   * - E5
+     - The one-column read lumped the other 15 columns at about 9 fF/um2 of gate, and the ready, sa_q and sa_qb lines carried no wire.
+     - medium
+     - The ``gate_cap`` bench measures the kit's gate capacitance with overlap (1.68 fF/um NMOS and 1.44 fF/um PMOS at 0.13 um, 9.5 fF/um2 of channel and 0.44 fF/um of overlap at tt), and the lumped loads follow from it and the extracted wire: ``sae`` 66.3 fF (64 before), ``wl_en`` 33 (24), ``pch_n`` 27.2 (25), ``wen`` 35 (28). The array carries estimated wire on every ready, sa_q and sa_qb line and on the four completion group lines. The model's parameters come from these runs.
+     - ``gate_cap`` (``signoff sim`` on commit d23885a; it has no row, so CI does not run it); ``column_read`` and ``model`` at every corner
+   * - E6
+     - The bitline that should stay high drooped 320 to 350 mV while ``sae`` was high, the pair's kickback, which costs precharge charge and eats into a small split.
+     - medium
+     - The amplifier's fall ends at its own decision, so the kickback ends there too. The ``sa`` bench prints each bitline's droop at the tail cut and at the end of ``sae`` (at tt 39 and 38 mV at the cut, 13 and 12 mV at the end, against 41 mV at the end with the first build's cells; the bench drives its bitlines through 10 kohm, so a floating bitline in the macro droops more). The split left at the decision is 917 mV at slow and 0 C and 925 mV at 70 C.
+     - ``sa`` (``kickback_*``); ``read`` (``split_decision_mv``)
+   * - T1
+     - Cutting each tail at its own decision saves only about 0.05 pJ, since sae to ready is 1.39 of the 1.52 ns that sae is high, and a shared ``sae_n`` was booked nowhere.
+     - high
+     - The share is booked as C_out x fall x VDD and cut by three means together: the restoring stage's inputs halved and the tail cut at the column's decision (the output falls 650 to 730 mV before the cut in the ``sa`` bench, about 1 V before), and a 6 um load in place of 10 um with I_SS near 16.5 uA at tt, which the four-finger pair's higher threshold allows (sa_q 5.76 fF of extracted wire and junction, 7.2 fF with the 10 um load). Halving I_SS with the load failed steering and loop gain (failure note "Smaller tail and load at the same current density"). ``sae_n`` stays in each latch (E3).
+     - ``energy`` shares at tt; ``sa`` rows at both temperature ends
+   * - T2
+     - Retention entered asynchronously on sleep runs a write into the clamps.
+     - high
+     - Not built: the retention mode is later work.
+     - none yet
+   * - T3
+     - A header in the amplifiers' supply eats the headroom at fs and 0 C.
+     - high
+     - Not built: the retention mode is later work.
+     - none yet
+   * - T4
+     - A fixed first access after wake-up fails when sleep falls close to an edge.
+     - medium
+     - Not built: the retention mode is later work.
+     - none yet
+   * - T5
+     - A minimum-width access device reads about half the current, not a third, so the precharge budget is optimistic.
+     - medium
+     - The sweep of read current against the access device's W and L at tt and slow is in the design document: the minimum width reads 0.8 of the old current, not half. The precharge share is 0.31 pJ against the 0.20 pJ budget and stays over it (E2).
+     - ``read_current`` (``signoff sim`` at tt and slow on commit 75466a2; it has no row, so CI does not run it); ``energy`` (``pch_pj``); ``write`` at every corner
+
 CPU time
 --------
 
-Finding N7 asks for every bench's measured time and the CI run's time. The figures below come from the CI run of commit 1b6f088 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-26, the machine otherwise idle, 8 cores): the time from each run's deck being written to its log being closed, one ngspice thread a run. With the cores shared that is the run's CPU time to within the time it waited for a core.
+The figures below come from the CI run of commit 0d0c248 (``.ci/run`` on a clean clone beside a copy of the shared folder, with an empty HOME, 2026-12-26, 8 cores): the time from each run's deck being written to its log being closed, one ngspice thread a run, beside the same figure from the CI run of commit 1b6f088. The machine was not idle during this run. Two design runs of the sense amplifier's offset shared it for its first 23 minutes, two checking runs for its first 7 minutes, and two runs of the datasheet's curves from its 17th minute to its end, so up to 12 simulations shared 8 cores and every per-run figure includes time spent waiting for a core. The benches that changed in this revision were therefore run again alone on the same machine, four at a time on 8 cores (``signoff sim -j 4`` of sa, energy, column_read and offset on the same circuit), and those figures are in the last column.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - CPU-minutes in all
+     - CPU-minutes in all, 0d0c248
      - longest run, minutes
+     - 1b6f088
+     - alone, 0d0c248
    * - march (reltol=1e-4)
      - 5
+     - 347.7
+     - 72.5
      - 275.9
-     - 57.5
+     - 
    * - read (0 and 70 C, and the slow corner's own run)
      - 11
+     - 57.5
+     - 5.7
      - 44.0
-     - 4.5
+     - 
    * - model (row path, one-column read, read, standby and Icarus)
      - 5
+     - 57.3
+     - 12.1
      - 41.4
-     - 8.9
+     - 
    * - offset (tt, fs at 0 and 70 C)
      - 150
+     - 46.2
+     - 0.52
      - 39.7
-     - 0.37
+     - 36.1
    * - standby
      - 5
+     - 14.4
+     - 3.1
      - 12.0
-     - 3.0
+     - 
    * - energy
      - 1
+     - 8.7
+     - 8.7
      - 6.3
-     - 6.3
+     - 6.1
    * - sa (0 and 70 C)
      - 15
+     - 7.0
+     - 0.68
      - 5.0
-     - 0.41
+     - 5.2
    * - column_read (10 samples at fs)
      - 10
+     - 4.3
+     - 0.62
      - 3.5
-     - 0.42
+     - 3.3
    * - powerup
      - 2
-     - 2.2
-     - 1.3
-   * - snm
-     - 150
+     - 2.5
      - 1.5
-     - 0.01
+     - 2.2
+     - 
    * - write
      - 5
+     - 1.0
+     - 0.25
      - 1.1
-     - 0.28
+     - 
+   * - snm
+     - 150
+     - 0.7
+     - 0.01
+     - 1.5
+     - 
    * - flow (OpenROAD on up to 8 threads, wall time)
      - 1
+     - 1.7
+     - 1.7
      - 1.0
-     - 1.0
+     - 
    * - logic
      - 1
      - under 0.1
      - under 0.1
+     - under 0.1
+     - 
 
-The column's configuration took 155 s for its five read-write runs and 274 s for its two planted faults, and the macro's two planted faults took 62 s. The whole run took 74.4 minutes of wall time and 458 CPU-minutes (user time of ``.ci/run``), within CI's limit of 120 minutes a run on this machine. It missed both time targets. The march is 60% of it, at 54 to 58 CPU-minutes a corner against 30. The whole run is about twice the 220 CPU-minutes that a 2-core machine ends within CI's limit, so on such a machine it would take about 230 minutes and not land. This machine ran the unchanged decks about 1.35 times slower than the one of the CI run of commit dd00b24 (offset 39.7 against 27.5 CPU-minutes for the same 150 runs, standby 12.0 against 8.8), which accounts for most of the rise from that run's 318 CPU-minutes. The model bench adds 41 CPU-minutes, about half of it the whole-macro read and standby that it must run again at each corner.
+The column's configuration took 11.9 minutes for its five read-write runs and 14.6 minutes for its two planted faults, and the macro's two planted faults 4.9 minutes. The whole run took 80.8 minutes of wall time and 484.5 CPU-minutes (user time of ``.ci/run``, which counts only its own processes and so is not raised by the sharing), against 74.4 minutes and 458 CPU-minutes for commit 1b6f088. No bench run alone grew by more than 10% (sa 4% with a second copy of the amplifier for its balance point, the others smaller or less); the rise of the wall-time figures above is the sharing. Four of the marches had used 56.6 to 57.4 CPU-minutes each in the process table a few minutes before they ended, against 54 to 58 CPU-minutes a corner before. The read_current and gate_cap benches have no row, so CI does not run them; each takes seconds. The whole run still misses both time targets: about twice the 220 CPU-minutes that a 2-core machine ends within CI's limit, with the march 60% of it.

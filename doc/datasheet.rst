@@ -474,7 +474,7 @@ Standby current against temperature
 
 .. image:: standby_temperature.png
 
-The idle macro holds a checkerboard with the clock stopped low (``standby`` bench, ``make curves`` on commit 185712c, extracted column in the schematic array). Leakage doubles about every 23 C at both corners.
+The idle macro holds a checkerboard with the clock stopped low (``standby`` bench, extracted column in the schematic array). The table comes from the commands of ``make curves`` run on the circuit of commit 0d0c248. The plot is still the one of ``make curves`` on commit 185712c, the circuit before the read-energy revision, because that run of ``make curves`` stopped in its last energy point (below) before drawing; its shape is the same, and the new figures are 5 to 10% lower. Leakage doubles about every 23 C at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -483,36 +483,36 @@ The idle macro holds a checkerboard with the clock stopped low (``standby`` benc
      - tt, 1.2 V
      - fast, 1.32 V
    * - 0 C
-     - 0.018 uA
-     - 0.130 uA
+     - 0.016 uA
+     - 0.121 uA
    * - 10 C
-     - 0.021 uA
-     - 0.165 uA
+     - 0.020 uA
+     - 0.154 uA
    * - 20 C
-     - 0.027 uA
-     - 0.215 uA
+     - 0.025 uA
+     - 0.202 uA
    * - 30 C
-     - 0.036 uA
-     - 0.288 uA
+     - 0.033 uA
+     - 0.270 uA
    * - 40 C
-     - 0.050 uA
-     - 0.392 uA
+     - 0.046 uA
+     - 0.368 uA
    * - 50 C
-     - 0.070 uA
-     - 0.540 uA
+     - 0.065 uA
+     - 0.508 uA
    * - 60 C
-     - 0.101 uA
-     - 0.749 uA
+     - 0.093 uA
+     - 0.706 uA
    * - 70 C
-     - 0.147 uA
-     - 1.040 uA
+     - 0.135 uA
+     - 0.983 uA
 
 Access time and read energy against supply
 ------------------------------------------
 
 .. image:: read_supply.png
 
-Access time is the worse of 0 and 70 C from clk to the last dout (``read`` bench), and read energy is one read with every dout toggling at 27 C (``energy`` bench), both at tt (``make curves`` on commit 185712c, extracted column in the schematic array). The read energy follows the square of the supply, since nearly all of it is switched capacitance.
+Access time is the worse of 0 and 70 C from clk to the last dout (``read`` bench), and read energy is one read with every dout toggling at 27 C (``energy`` bench), both at tt with the extracted column in the schematic array. The table comes from the commands of ``make curves`` run on the circuit of commit 0d0c248. At 1.32 V the energy bench stopped on a time step in the bench's clock buffer (failure note "Energy bench stops at 1.32 V"), so that point has no figure and the plot was not redrawn; it is still the one of ``make curves`` on commit 185712c, the circuit before the read-energy revision, whose read energy was 2.16 to 3.23 pJ. The read energy follows the square of the supply, since nearly all of it is switched capacitance (1556 to 1560 fF at every point measured).
 
 .. list-table::
    :header-rows: 1
@@ -521,20 +521,20 @@ Access time is the worse of 0 and 70 C from clk to the last dout (``read`` bench
      - access
      - read energy
    * - 1.08 V
-     - 3.37 ns
-     - 2.16 pJ
+     - 3.29 ns
+     - 1.82 pJ
    * - 1.14 V
-     - 3.02 ns
-     - 2.41 pJ
+     - 2.94 ns
+     - 2.02 pJ
    * - 1.20 V
-     - 2.73 ns
-     - 2.67 pJ
+     - 2.66 ns
+     - 2.24 pJ
    * - 1.26 V
-     - 2.50 ns
-     - 2.94 pJ
+     - 2.42 ns
+     - 2.47 pJ
    * - 1.32 V
-     - 2.30 ns
-     - 3.23 pJ
+     - 2.23 ns
+     - not measured (the run stopped)
 
 Layout
 ------

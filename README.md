@@ -113,7 +113,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | `layout` | the drawn column, a Magic Tcl script (`make layout` writes `build/layout/column.gds`) |
 | `rtl` | the sequencer in SystemVerilog with its Yosys script, and the macro's real-number model |
 | `flow` | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| `benches` | ngspice decks, one for each figure, and the Icarus benches of the model and the sequencer |
-| `scripts` | the read-bench and SNM measurements, the gate-netlist typer and the cell-state typer, the model, logic and flow benches, the SPICE-to-Verilog converter and the datasheet's plots |
+| `benches` | ngspice decks, one for each figure (with two unjudged ones: the read-current sweep and the kit's gate capacitance), and the Icarus benches of the model and the sequencer |
+| `scripts` | the read-bench, SNM and output-capacitance measurements, the gate-netlist typer and the cell-state typer, the model, logic and flow benches, the SPICE-to-Verilog converter and the datasheet's plots |
 | `signoff` | the configurations of the macro (`korvel.toml`) and of the drawn column (`column.toml`), the locked limits and the open items |
 | `doc` | the datasheet (`doc/datasheet.rst`), the design document, the sense-amplifier design note, the design review and the notes on design failures |
